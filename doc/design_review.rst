@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic, and then a second time
+against the specification. Each fault found is listed here with the fix that the design carries and the
+test or run that covers it. Where that test is not built yet it says so. The figures that these runs
+make are in the README's table of results.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - Without chopping the loop holds the Gm and ring offset (about 1 mV) as a DC voltage on the gate
+       nodes. The pseudoresistors bleed it, the capacitive DAC can answer only with charge, and the code
+       ramps by 1 to 10 codes/s at 105 C until the PFDs slip. No transistor testbench runs long enough
+       to show it.
+     - Offset servo on VDDG that steps a 7-bit trim current into the rings' control nodes from the
+       long-term mean code.
+     - The trim DAC is built and its code is held at zero current in the top level. The servo and the
+       model run at ff_hot with the pseudoresistor conductance and a mismatch sample's offset are not
+       built yet and are listed in signoff/pending.
+   * - R2
+     - high
+     - At 53 codes/V a +90 mV step overdrives the PFDs past 2 pi at a loop gain of 1.0 and above, and a
+       loop gain of 0.5 leaves too little SNDR margin.
+     - s_nom of 40 codes/V, loop gain 0.8 at typical and 0.6 to 1.1 at every corner.
+     - Locked loop_gain row from the model bench's block runs. The edge-by-edge PFD model with its slip
+       counter comes with the loop model, which is not built yet.
+   * - R3
+     - high
+     - Cin and DAC cells of different sizes let the MIM edge term move Cin/Cdac by about 3% between the
+       capacitor corners.
+     - One unit cell for Cin and DAC, 36 and 14 units per gate node, VREFP - VREFM of 0.45 V.
+     - The frontend uses 200 identical 4 um by 4 um units and the transfer bench takes s_nom from the
+       drawn units. The transfer rows at ss_cold and ff_hot on the extracted core, and the check that
+       every MIM of the core has one size, come with the layout.
+   * - R4
+     - high
+     - After power-down each bias line must slew two gate nodes of about 2 pF by up to 1 V, which takes
+       longer than the VG reset at slow corners, so the rings stop and wake-up fails. An unloaded
+       reference bench would pass.
+     - BOOST from the sequencer makes the replicas about ten times stronger for the first 16 cycles.
+     - reference bench with the gate-node load (reference_startup row) at every corner, and the wake
+       bench.
+   * - R5
+     - medium
+     - ngspice puts gmin across every junction, so reset-switch junctions to the rails outweigh the
+       pseudoresistor and the gate node settles far from its bias in .op and .noise.
+     - Reset switches in the pseudoresistors' isolated well with their bodies at the bias.
+     - The noise bench prints each gate node's distance from its bias and fails above 1 mV. The same
+       check in the model's block runs comes with the loop model.
+   * - R6
+     - medium
+     - The synchronizer delays the VG reset release by one to three cycles, so a step at a computed time
+       can land while the switches still hold the gates, or race them.
+     - The testbench steps the input on the falling edge after the VG reset opens, from the RTL's release
+       cycle and synchronizer depth.
+     - The transfer bench fails when the step lands less than 100 ns, or more than one cycle, after the
+       simulated VGRST crossing.
+   * - R7
+     - medium
+     - With the clock running in power-down, clocked sequencer flops, the clock gate and the testbench's
+       own capture flops and clock driver push the power-down current past 2 uA.
+     - Only the synchronizer sees CLK while PD is high. Datapath clock buffers sit on VDDG. Capture flops
+       and clock driver sit on a testbench supply of their own.
+     - sleep bench prints wintone's VDD and VREFP current and each supply's current.
+   * - R8
+     - medium
+     - At zero input a channel whose rings never start also reads code 0, so the wake-up time passes on a
+       dead channel.
+     - The wake bench measures both ring frequencies after VALID and fails when either ring is below
+       100 kHz.
+     - wake bench. The planted reference start-up fault that must fail it comes with the faults, which
+       are not built yet.
+   * - R9
+     - medium
+     - Halving the Gm input width moves the loop gain too little for a planted fault to fail at every
+       corner.
+     - The planted fault puts one ring load capacitor at m=4.
+     - Not built yet. The fault is listed in signoff/pending.
+   * - R10
+     - medium
+     - The CPU time of the whole-channel runs may put the wake run past its time-out and CI past its
+       budget.
+     - The speed of a 5 us whole-channel transient at ff_hot is measured and recorded, wake and transfer
+       get their time-out from it, and the sequencer counter stops after VALID.
+     - The recorded speed and each bench's run time are in doc/runtime.rst.
