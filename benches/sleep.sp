@@ -4,7 +4,7 @@ wintone power-down current with the clock running
 
 .control
 save i(vdd) i(vrefp) i(vrefm) v(xdut.VDDG)
-tran 5n 10u uic
+tran 50n 10u uic
 meas tran vdd_avg avg i(vdd) from=5u to=10u
 meas tran vrefp_avg avg i(vrefp) from=5u to=10u
 meas tran vrefm_avg avg i(vrefm) from=5u to=10u

@@ -5,15 +5,12 @@ discards 16 codes and averages the next 64. signoff runs this once per corner as
 """
 
 import os
-import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import channel, records, transfer
+from . import channel, records, simulate, transfer
 
 LEVELS = [-0.09, -0.045, 0.0, 0.045, 0.09]
 RELEASE = 1.0e-6
@@ -27,39 +24,6 @@ def step_time():
     rtl = channel.sequencer_parameters()
     cycle_zero = channel.edge_after(RELEASE) + (rtl["SYNC_STAGES"] - 1) * channel.PERIOD
     return cycle_zero + rtl["VGRST_RELEASE"] * channel.PERIOD + channel.PERIOD / 2
-
-
-def deck(level, step, stop, header, netlist):
-    harness = (channel.ROOT / "benches" / "harness.spice").read_text()
-    harness = harness.replace(".include spice/wintone.spice", f".include {channel.ROOT}/spice/wintone.spice")
-    saves = " ".join(SAVED)
-    return f"""wintone transfer at {level * 1e3:g} mV
-.include {header}
-.include {netlist}
-{harness}
-.param t_pd={RELEASE} t_step={step} vin={level}
-.control
-set num_threads=1
-save {saves}
-tran 5n {stop} uic
-set wr_singlescale
-set wr_vecnames
-wrdata level.txt {saves}
-.endc
-.end
-"""
-
-
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "level.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "level.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad:
-        raise records.RecordError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-    return folder / "level.txt"
 
 
 def mean_code(path, step, stop, vdd):
@@ -76,9 +40,17 @@ def mean_code(path, step, stop, vdd):
     return transfer.mean_code(codes, DISCARD, AVERAGE), margin
 
 
-def main():
+def level_run(folder, level, step, stop):
+    saves = " ".join(SAVED)
+    control = f"save {saves}\ntran 50n {stop} uic\nset wr_singlescale\nset wr_vecnames\nwrdata level.txt {saves}"
+    simulate.run(folder, "level", simulate.deck(f"wintone transfer at {level * 1e3:g} mV",
+                                                {"t_pd": RELEASE, "t_step": step, "vin": level}, control))
+    return folder / "level.txt"
+
+
+def body():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vrefp, vrefm = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFM"])
     nominal = channel.nominal_slope(netlist, vrefp, vrefm)
@@ -87,7 +59,7 @@ def main():
 
     runs = [folder / f"level{index}" for index in range(len(LEVELS))]
     with ThreadPoolExecutor(len(LEVELS)) as pool:
-        paths = list(pool.map(lambda pair: simulate(pair[0], deck(pair[1], step, stop, header, netlist)), zip(runs, LEVELS)))
+        paths = list(pool.map(lambda pair: level_run(pair[0], pair[1], step, stop), zip(runs, LEVELS)))
     results = [mean_code(path, step, stop, vdd) for path in paths]
     codes = np.array([code for code, _ in results])
 
@@ -103,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (records.RecordError, ValueError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    simulate.exit_with(body)

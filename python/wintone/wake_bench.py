@@ -1,0 +1,63 @@
+"""Wake-up from power-down at zero input on the whole channel, at one corner."""
+
+import os
+from pathlib import Path
+
+from . import channel, records, simulate, transfer, wakeup
+
+RELEASE = 2e-6
+STOP = 64e-6
+RING_FLOOR_HZ = 100e3
+SAVED = channel.PLUS + channel.MINUS + ["v(valid)", "v(pd)", "v(xdut.php0)", "v(xdut.phm0)", "v(xdut.vgrst)"]
+CONTROL = f"""save i(vdd) i(vrefp) {' '.join(SAVED)}
+tran 50n {STOP} uic
+meas tran valid_at when v(valid)={{vdd/2}} rise=1
+let window_end = valid_at + 16u
+meas tran vdd_avg avg i(vdd) from=$&valid_at to=$&window_end
+meas tran vrefp_avg avg i(vrefp) from=$&valid_at to=$&window_end
+let active = -(vdd_avg + vrefp_avg) * 1e6
+echo "active_current_ua = $&active"
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt {' '.join(SAVED)}"""
+
+
+def measure(record, vdd):
+    """Figures of a wake record. A ring that does not run fails: a dead channel also reads code 0."""
+    release = records.crossings(record, "v(pd)", vdd / 2, rising=False)
+    valid = records.crossings(record, "v(valid)", vdd / 2)
+    if len(release) != 1 or len(valid) < 1:
+        raise records.RecordError(f"PD fell {len(release)} times and VALID rose {len(valid)} times, where once each is expected")
+    release, valid = release[0], valid[0]
+    end = record["time"][-1]
+    figures = {"ring_p_mhz": records.frequency(record, "v(xdut.php0)", vdd / 2, valid, end) / 1e6,
+               "ring_m_mhz": records.frequency(record, "v(xdut.phm0)", vdd / 2, valid, end) / 1e6}
+    if min(figures.values()) < RING_FLOOR_HZ / 1e6:
+        raise records.RecordError(f"a ring is not running after VALID ({figures['ring_p_mhz']:.3f} and {figures['ring_m_mhz']:.3f} MHz)")
+
+    edges = channel.capture_times(valid, end)
+    codes = channel.codes(record, edges, vdd)
+    tolerance = 0.01 * channel.SLOPE_FOR_FULL_SCALE * transfer.FULL_SCALE_V
+    took, settled = wakeup.wakeup_time(edges, codes, release, valid, tolerance=tolerance)
+    figures |= {"valid_us": (valid - release) * 1e6, "wakeup_us": took * 1e6, "settled_code": settled,
+                "code_changes": int((codes[1:] != codes[:-1]).sum())}
+    return figures
+
+
+def body():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = simulate.run(folder, "wake", simulate.deck("wintone wake-up from power-down at zero input",
+                                                     {"t_pd": RELEASE, "t_step": 1, "vin": 0}, CONTROL))
+    active = [line for line in log.split("\n") if line.startswith("active_current_ua = ")]
+    if len(active) != 1:
+        raise records.RecordError("the active current was not measured")
+    print(active[0])
+    record = records.read_wrdata(folder / "wake.txt", SAVED, until=STOP)
+    for name, value in measure(record, vdd).items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    simulate.exit_with(body)
