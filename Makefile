@@ -31,6 +31,10 @@ $(BUILD)/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.ys script
 typical: build
 	signoff sim signoff/wintone.toml transfer --corner tt
 
+# every corner of the whole-channel benches: several hours, not part of CI
+corners: build
+	WINTONE_CORNERS=all signoff run signoff/wintone.toml
+
 test: build
 	PYTHONPATH=python python3 -m pytest -q tests
 

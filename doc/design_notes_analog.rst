@@ -100,17 +100,106 @@ Ring control diode noise
 ------------------------
 
 With the ring instances as the load, the control diode of each ring (nfet_01v8 W = 8 um,
-L = 2 um) contributes 27.6 uVrms input-referred at tt, against 14.1 uVrms for the front end
-itself. The architecture budgets ring noise apart from the front end, so the noise testbench
-reports the front-end figure without the two control diodes and prints the diode share and the
-total separately. Run: ``signoff sim`` noise at tt.
+L = 2 um) contributes 40.7 uVrms input-referred at tt, against 13.3 uVrms for the front end
+itself. The diode share grew from 27.6 uVrms when the Gm was reduced, because it is referred to
+the input through the smaller gm. The architecture budgets ring noise apart from the front end,
+so the noise testbench reports the front-end figure without the two control diodes and prints
+the diode share and the total separately. Run: ``signoff sim`` noise at tt.
 
 Start-up at ss_cold
 -------------------
 
-The reference testbench gives 8.0 us at tt and 8.0 us at ff_hot but 13.4 us at ss_cold
+The reference testbench gave 8.0 us at tt and 8.0 us at ff_hot but 13.4 us at ss_cold
 (10.3 us for the enable step, 13.4 us for the supply ramp), against the limit of 10 us. The
-lines reach their boost values, but after BOOST falls VBN and VBP still move by several mV for
-4 to 5 us. The cause has not been isolated yet. The VT stack and the replica branch carry
-only 0.11 uA per unit at this corner, which makes the line time constant the first suspect.
-Run: ``signoff sim`` reference at ss_cold.
+lines reached their boost values, but after BOOST fell VBN and VBP still moved by several mV
+for 4 to 5 us, while the VT stack and the replica branch carried only 0.11 uA per unit. With
+the flat core current below (0.146 uA at ss_cold) and the smaller VBP switches, the same run
+gives 9.5 us. The cause was not isolated further. Run: ``signoff sim`` reference at ss_cold.
+
+Core current spread over corners
+--------------------------------
+
+The first core was a weak-inversion beta multiplier (K = 8), whose current n UT ln K / R rises
+with temperature and falls with the resistor corner. It gave 0.111, 0.157 and 0.218 uA at
+ss_cold, tt and ff_hot, so the ring control current I0 ran from 0.69 to 1.58 uA and ring P ran
+at 1.15 MHz at ff_hot, above fs/2. MN2 is now one nfet_01v8_lvt unit against the standard MN1,
+and R is 4 x 150 um. The resistor then carries the threshold difference of the two devices,
+which moves much less over temperature than UT, and the core gives 0.146, 0.154 and 0.161 uA.
+Note that the current now depends on the split between the standard and lvt thresholds, and
+the threshold mismatch of MN1 and MN2 (W = 6 um, L = 2 um) enters the current directly. Runs:
+operating-point deck of the reference, frontend and both rings at each corner, and
+``signoff sim`` model at each corner.
+
+Loop gain above 1.1 at ff_hot
+-----------------------------
+
+With input pMOS units of W = 2 um, L = 1 um (gm/Id about 16 at tt) the front end ran at a gm/I0
+of about 26/V, and the loop gain was 0.92, 1.18 and 1.43 at ss_cold, tt and ff_hot. The input
+units and the VBP replicas are now W = 1 um, L = 4 um, which puts them in moderate inversion
+(gm/Id about 9), and the tail has 16 units instead of 17, which brings I0 at tt to 0.97 uA and
+the ring to 0.75 MHz. The tail node keeps its headroom because VBP still follows the replica of
+the same unit (1.30 V on the tail at ss_cold, 1.62 V). Run: ``signoff sim`` model at each corner.
+
+In flicker noise
+----------------
+
+Once the pMOS gm was reduced, the In devices (W = 1 um, L = 4 um) made about 80 % of the
+front-end noise power, almost all of it flicker, and the front end read 17.2, 15.9 and
+18.7 uVrms at tt, ss_cold and ff_hot. The In units and the VBN diode are now W = 1.5 um,
+L = 6 um, which gives 13.3, 12.1 and 14.7 uVrms and costs about 3 % of the gm through Cin.
+Run: ``signoff sim`` noise at each corner, with the device contributions printed from a copy
+of the deck.
+
+VBP kick when BOOST falls
+-------------------------
+
+With the moderate-inversion replicas, start-up grew to 11.4 us at tt and 12.1 us at ff_hot.
+At ff_hot VBP sat within 0.5 mV of its final value at the end of BOOST, then stepped down by
+4.2 mV when BOOST fell and took 3.5 us to come back within 2 mV. The step is the channel charge
+of the two boost switches on VBP (W = 4 um, L = 0.5 um), and the slow return comes from the
+lower gm of the replicas. The switches are now W = 1 um, L = 0.15 um, and VBP has three
+replicas and three sinks instead of two, which costs 0.15 uA. Run: ``signoff sim`` reference
+at each corner.
+
+Bias and Gm over corners
+------------------------
+
+.. list-table:: Schematic figures from ``signoff sim`` model, noise and reference
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - I0 (uA)
+     - 0.83
+     - 0.97
+     - 1.09
+   * - ring (MHz)
+     - 0.60
+     - 0.75
+     - 0.79
+   * - Kf (MHz/uA)
+     - 0.69
+     - 0.77
+     - 0.72
+   * - Gdac (nA)
+     - 340
+     - 302
+     - 266
+   * - loop gain
+     - 0.82
+     - 0.82
+     - 0.67
+   * - front-end noise (uVrms)
+     - 12.1
+     - 13.3
+     - 14.8
+   * - reference and front-end current (uA)
+     - 3.5
+     - 4.0
+     - 4.8
+   * - start-up (us)
+     - 9.5
+     - 8.0
+     - 8.0

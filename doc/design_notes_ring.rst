@@ -41,7 +41,31 @@ inverter and a kit-sized inverter follow.
    * - current in reset
      - 66 nA
 
-Kf from the model bench at tt is 0.78 MHz/uA.
+With the frontend as the source, the model bench gives the following ring figures
+(``signoff sim signoff/wintone.toml model --corner CORNER --samples 0``).
+
+.. list-table:: Ring driven by the frontend control current
+   :header-rows: 1
+
+   * - corner
+     - I0 (uA)
+     - frequency (MHz)
+     - Kf (MHz/uA)
+   * - ss_cold
+     - 0.83
+     - 0.60
+     - 0.69
+   * - tt
+     - 0.97
+     - 0.75
+     - 0.77
+   * - ff_hot
+     - 1.09
+     - 0.79
+     - 0.72
+
+Kf stays within 0.69 to 0.77 MHz/uA over corners, so the ring frequency follows the control
+current, and the spread of I0 is held in the reference.
 
 Trim
 ----

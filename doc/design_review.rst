@@ -95,3 +95,50 @@ First review
      - The speed of a 5 us whole-channel transient at ff_hot is measured and recorded, wake and transfer
        get their time-out from it, and the sequencer counter stops after VALID.
      - The recorded speed and each bench's run time are in doc/runtime.rst.
+
+Second review
+-------------
+
+The second review read the revised plan against the specification. Each case was checked by the
+shortest run that shows it, or by reading where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - high
+     - PD falls while a -1 dBFS tone is present and the VG reset opens at its positive peak, so Cin
+       stores 89 mV as zero. The code then swings from 0 to -7.1 and clips at the PFDs' range with
+       VALID high, and only the pseudoresistors bleed the stored voltage, in about a second at
+       105 C and far longer when cold. A later 90 mV DC shift does the same. The transfer and wake
+       benches release the reset at zero input and cannot show it.
+     - The servo also steps a static capacitor DAC on the gate nodes toward a zero mean code. The
+       rule is in doc/servo.rst.
+     - Not built yet: the servo and the SNDR run that starts with the tone at its peak are listed in
+       signoff/pending.
+   * - S2
+     - high
+     - VDD falls from 1.98 V to 1.62 V after wake-up. With each pMOS source on VDD and the p gates
+       holding their charge, the pMOS loses about 140 mV of Vsg, Ip falls below In and both rings
+       stop with VALID high. Every bench held VDD constant.
+     - Both pMOS input devices share one tail current source whose gate (VBT) is referenced to VDD,
+       and the p gates are biased at VBP, referenced to VSS.
+     - supply bench: bias, frontend and both rings while VDD falls from 1.98 V to 1.62 V, row
+       supply_move (each ring at 1.62 V at least 0.7 times its frequency at 1.98 V).
+   * - S3
+     - medium
+     - The servo restarts from mid-scale at every wake-up, so a part with 2 mV of gate offset needs
+       22 steps of 16 ms, about 0.35 s, against 50 us. The wake bench has matched sides and zero
+       input, so its codes stay at 0 and it cannot show the miss, and a check that the code moves
+       after VALID would reject a good circuit.
+     - The trim code is kept in flops on VDD through power-down and the servo restarts from it. The
+       wake bench checks that both rings run instead of checking that the code moves. The rules are
+       in doc/servo.rst.
+     - Not built yet: the servo, and the wake run with a fixed offset and its stored trim code, are
+       listed in signoff/pending. The ring check is in the wake bench now.

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,7 +12,6 @@ BENCH = ROOT / "tests" / "cases" / "sequencer_tb.sv"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RELEASE_NAMES = ("SYNC_STAGES", "BOOST_END", "VGRST_RELEASE", "RINGRST_RELEASE", "VALID_AT")
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 
 
 def release_cycles():
@@ -39,8 +37,6 @@ def run_bench(design, tmp_path, overrides=None):
 @pytest.fixture(scope="module")
 def netlist():
     if not NETLIST.exists() or NETLIST.stat().st_mtime < RTL.stat().st_mtime:
-        if shutil.which("yosys") is None:
-            pytest.skip("yosys not installed")
         subprocess.run(["bash", str(ROOT / "scripts" / "synth_sequencer.sh")], check=True)
     return NETLIST
 

@@ -2,16 +2,16 @@ import sys
 from gen import Sheet
 
 N_CIN = 36
-TAIL_UNITS = 17
+TAIL_UNITS = 16
 P_UNITS = 8
 N_UNITS = 2
+P_UNIT = ("1", "4")
+N_UNIT = ("1.5", "6")
 PR = ("0.42", "15")
 
 s = Sheet()
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "INP"), ("ipin", "INM"), ("ipin", "VBN"), ("ipin", "VBP"),
          ("ipin", "VBT"), ("ipin", "VGRST"), ("ipin", "VGRST_B"), ("opin", "IOP"), ("opin", "IOM")]
-for side in "PM":
-    pass
 for bank in ("A_P", "B_P", "A_M", "B_M"):
     ports += [("ipin", f"{bank}{k}") for k in range(7)]
 for i, (kind, net) in enumerate(ports):
@@ -35,12 +35,12 @@ for side in "PM":
 
     # gm
     for k in range(P_UNITS):
-        s.mos(x, k * 160, f"MP{side}_{k}", "pfet_01v8_lvt", "2", "1", out, gp, "TAIL", "TAIL",
-              "input unit, lvt keeps the tail in saturation at 1.62 V")
+        s.mos(x, k * 160, f"MP{side}_{k}", "pfet_01v8_lvt", *P_UNIT, out, gp, "TAIL", "TAIL",
+              "input unit, lvt keeps the tail in saturation at 1.62 V, long L for moderate inversion")
     x += 420
     for k in range(N_UNITS):
-        s.mos(x, k * 160, f"MN{side}_{k}", "nfet_01v8", "1", "4", out, gn, "VSS", "VSS",
-              "In unit, long L for flicker and matching")
+        s.mos(x, k * 160, f"MN{side}_{k}", "nfet_01v8", *N_UNIT, out, gn, "VSS", "VSS",
+              "In unit, large area because its flicker noise dominates")
 
     # pseudoresistors and reset switches in the isolated well
     y = N_UNITS * 160

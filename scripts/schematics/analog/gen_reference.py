@@ -2,9 +2,9 @@ import sys
 from gen import Sheet
 
 P = dict(
-    core_n=("6", "2"), core_p=("2", "4"), res_l="110", res_n=4,
-    vbn_diode=("1", "4"),
-    stack=("8", "2"), repl=("2", "1"),
+    core_n=("6", "2"), core_p=("2", "4"), res_l="150", res_n=4,
+    vbn_diode=("1.5", "6"),
+    stack=("8", "2"), repl=("1", "4"),
     su_pull=("0.42", "20"),
 )
 
@@ -48,11 +48,11 @@ core = [
     ("mos", "MN1", "nfet_01v8", cn, cl, "NB", "NB", "VSS", "VSS", "unit, weak inversion at 0.15 uA"),
 ]
 place(core)
-place([("mos", f"MN2_{k}", "nfet_01v8", cn, cl, "PB", "NB", "RS", "VSS", "one of eight units, K = 8") for k in range(4)])
-place([("mos", f"MN2_{k}", "nfet_01v8", cn, cl, "PB", "NB", "RS", "VSS", "one of eight units, K = 8") for k in range(4, 8)])
+place([("mos", "MN2", "nfet_01v8_lvt", cn, cl, "PB", "NB", "RS", "VSS",
+        "lvt against MN1, so R carries the threshold difference")])
 nodes = ["RS"] + [f"RS{k}" for k in range(1, P["res_n"])] + ["VSS"]
 place([("res", f"R{k}", P["res_l"], nodes[k], nodes[k + 1], "VSS",
-        "n UT ln 8 over R sets 0.15 uA" if k == 0 else None) for k in range(P["res_n"])])
+        "threshold difference over R sets 0.15 uA" if k == 0 else None) for k in range(P["res_n"])])
 
 # enable, start-up
 place([
@@ -103,6 +103,7 @@ place([
     ("mos", "MP7_0", "pfet_01v8", pw, pl, "VT", "PB", "VDD", "VDD", "stack current"),
     ("mos", "MP7_1", "pfet_01v8", pw, pl, "VT", "PB", "VDD", "VDD", "replica current"),
     ("mos", "MP7_2", "pfet_01v8", pw, pl, "VT", "PB", "VDD", "VDD", "replica current"),
+    ("mos", "MP7_3", "pfet_01v8", pw, pl, "VT", "PB", "VDD", "VDD", "replica current"),
     ("mos", "MN7A", "nfet_01v8", "4", "2", "VT", "VT", "VT1", "VSS", "wide for a low Vgs"),
     ("mos", "MN7B", "nfet_01v8", "4", "2", "VT1", "VT1", "VT2", "VSS", "wide for a low Vgs"),
     ("mos", "MN7S", "nfet_01v8", "1", "0.5", "VT2", "EN", "VSS", "VSS", "cuts the stack when off"),
@@ -111,12 +112,14 @@ place([
 place([
     ("mos", "MP8_0", "pfet_01v8_lvt", *P["repl"], "VBP", "VBP", "VT", "VT", "one unit of the frontend input pMOS"),
     ("mos", "MP8_1", "pfet_01v8_lvt", *P["repl"], "VBP", "VBP", "VT", "VT", "one unit of the frontend input pMOS"),
-    ("mos", "MN8_0", "nfet_01v8", cn, cl, "VBP", "NB", "VSS", "VSS", "two copies, so VBP settles in 1 us"),
-    ("mos", "MN8_1", "nfet_01v8", cn, cl, "VBP", "NB", "VSS", "VSS", "two copies, so VBP settles in 1 us"),
+    ("mos", "MP8_2", "pfet_01v8_lvt", *P["repl"], "VBP", "VBP", "VT", "VT", "one unit of the frontend input pMOS"),
+    ("mos", "MN8_0", "nfet_01v8", cn, cl, "VBP", "NB", "VSS", "VSS", "three copies, the replicas have little gm"),
+    ("mos", "MN8_1", "nfet_01v8", cn, cl, "VBP", "NB", "VSS", "VSS", "three copies, the replicas have little gm"),
+    ("mos", "MN8_2", "nfet_01v8", cn, cl, "VBP", "NB", "VSS", "VSS", "three copies, the replicas have little gm"),
     ("mos", "MPVBP", "pfet_01v8", "0.42", "0.5", "VBP", "EN", "VDD", "VDD", "pulls VBP to VDD when off"),
     ("mos", "MP7S", "pfet_01v8", "4", "0.5", "VTB", "BOOST_B", "BP1", "VDD", "boost switch"),
-    ("mos", "MN8BS", "nfet_01v8", "4", "0.5", "VBP", "BOOST", "BP2", "VSS", "the boost replicas are diodes behind this switch, so VTB does not couple into VBP"),
-    ("mos", "MN8S", "nfet_01v8", "4", "0.5", "VBP", "BOOST", "BP3", "VSS", "on the drain side, so NBB does not couple into VBP"),
+    ("mos", "MN8BS", "nfet_01v8", "1", "0.15", "VBP", "BOOST", "BP2", "VSS", "minimum L, so its channel charge does not kick VBP when BOOST falls"),
+    ("mos", "MN8S", "nfet_01v8", "1", "0.15", "VBP", "BOOST", "BP3", "VSS", "on the drain side, so NBB does not couple into VBP, minimum L against the kick"),
 ])
 place([("mos", f"MP7B_{k}", "pfet_01v8", pw, pl, "BP1", "PBB", "VDD", "VDD", "boost copy into VTB, one of 28") for k in range(14)])
 place([("mos", f"MP7B_{k}", "pfet_01v8", pw, pl, "BP1", "PBB", "VDD", "VDD", "boost copy into VTB, one of 28") for k in range(14, 28)])

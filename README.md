@@ -1,0 +1,52 @@
+# wintone
+
+wintone is a sleepable readout macro for an optical-transceiver chip on SKY130. It digitizes the
+100 Hz to 10 kHz pilot-tone and dither band of a monitor-photodiode or laser-bias sense voltage at
+200 mVpp differential full scale, from 1.62 V to 1.98 V and -40 C to 105 C, with a budget of 16 uA.
+The loop is a first-order hybrid PLL-delta-sigma modulator clocked at 2 MHz. A capacitively coupled,
+split-driven current-reuse Gm drives two 7-stage current-starved rings, one PFD for each ring stage
+quantizes their phase difference, and a pseudo-tri-level split-capacitor DAC with a toggle in each
+slice feeds the code back onto the Gm's gate nodes.
+
+```
+INP,INM --> frontend --IOP,IOM--> ring P, ring M --PHP[6:0],PHM[6:0]--> detector x7 --> DP[6:0], DM[6:0]
+             ^     ^                 ^                                      |
+             |     +- VBN,VBP,VBT <- reference <-- EN, BOOST                |
+             |                       +-- trim (code tied to zero current)   |
+             +---- 28 DAC drive nets <-- dac_slice x7 <--- UP, DN ----------+
+CLK, PD --> sequencer --> EN, BOOST, VGRST, RINGRST, PWREN, VALID     power_switch: VDD --> VDDG
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists and the sequencer, runs the whole channel at typical and prints the five transfer levels' codes with the figures |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`make corners` runs the whole-channel benches at every corner, which takes several hours and is
+not part of CI. `make schematics` rewrites the leaf schematics from their generators.
+
+## Tools
+
+The project needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy,
+scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT` with sky130_fd_pr and sky130_fd_sc_hd,
+and the sign-off command `signoff`. `signoff run` judges every row of the specification at every
+corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows of
+signoff/pending are open it ends in SIGNOFF OPEN.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics (reference, frontend, ring, trim, detector, dac_slice, power_switch), written by scripts/schematics/ |
+| spice/ | the hand-written top level and the estimated wire loads |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| benches/ | ngspice testbenches and the whole-channel harness |
+| python/wintone/ | transfer, wake-up and spectrum measurements and the command benches |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| doc/ | design review, design notes of each block, simulation time, servo rules |
