@@ -59,3 +59,18 @@ Runs made on the sequencer netlist alone at tt, 28 us, PD released at 2 us:
      - 250 ns
      - one cycle late
      - 114 s
+
+Whole-channel runs
+------------------
+
+Every whole-channel ngspice run holds about 2.3 GB, because each kit transistor is a subcircuit
+that carries its own copies of the binned model cards. Thirteen such runs at once exhausted the
+24 GB of the machine and the kernel killed them, so no more than nine run together: the five
+transfer levels and the wake run at tt, and the three sleep runs.
+
+A whole-channel transient at ff_hot from power-up through the VG reset release (14 us, PD released
+at 1 us) took 15.8 minutes on one thread while eight other runs shared the eight cores, about
+68 s of CPU time for each simulated microsecond, against the 12 s that the review's budget
+assumed. The sequencer alone runs at about 4.8 s for each microsecond at the same settings. At
+this speed the 64 us wake run and each 55 us transfer level take about an hour, so `minutes` is
+110 on both benches, and CI runs them at tt alone. `make corners` runs them at ss_cold and ff_hot.

@@ -149,3 +149,47 @@ def test_frequency_of_a_square_wave(tmp_path):
     record = {"time": time, "v(ph)": level}
     assert records.frequency(record, "v(ph)", 0.9, 1e-6, 10e-6) == pytest.approx(0.75e6, rel=1e-3)
     assert records.frequency({"time": time, "v(ph)": np.zeros_like(time)}, "v(ph)", 0.9, 0, 10e-6) == 0
+
+
+def test_mean_between_of_a_known_waveform():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    record = {"time": time, "i(vdd)": np.array([0.0, 2e-6, 2e-6, 0.0])}
+    assert records.mean_between(record, "i(vdd)", 1e-6, 2e-6) == pytest.approx(2e-6)
+    assert records.mean_between(record, "i(vdd)", 0.5e-6, 1.5e-6) == pytest.approx(1.75e-6)
+    with pytest.raises(records.RecordError):
+        records.mean_between(record, "i(vdd)", 1e-6, 4e-6)
+
+
+def synthetic_wake(ring_hz, settle_code_at):
+    """A wake record at 1.8 V: PD falls at 2 us, VALID rises at 23.25 us, code +3 until settle_code_at."""
+    from wintone import channel
+    time = np.arange(0, 64e-6 + 1e-9, 10e-9)
+    high = 1.8
+    record = {"time": time, "v(pd)": np.where(time < 2e-6, high, 0.0), "v(valid)": np.where(time < 23.25e-6, 0.0, high),
+              "v(xdut.vgrst)": np.zeros_like(time), "i(vdd)": np.full_like(time, -8e-6), "i(vrefp)": np.full_like(time, -1e-6)}
+    ring = high * (np.sin(2 * np.pi * ring_hz * time) > 0) if ring_hz else np.zeros_like(time)
+    record["v(xdut.php0)"] = ring
+    record["v(xdut.phm0)"] = ring
+    for name in channel.PLUS + channel.MINUS:
+        record[name] = np.zeros_like(time)
+    for name in channel.PLUS[:3]:
+        record[name] = np.where(time < settle_code_at, high, 0.0)
+    return record
+
+
+def test_wake_of_a_known_record():
+    from wintone import wake_bench
+    figures = wake_bench.measure(synthetic_wake(0.75e6, 30.1e-6), 1.8)
+    assert figures["ring_p_mhz"] == pytest.approx(0.75, rel=0.01)
+    assert figures["valid_us"] == pytest.approx(21.25, abs=0.01)
+    assert figures["active_current_ua"] == pytest.approx(9.0)
+    # codes are read 0.9 cycles after each capture edge, so the last +3 is the one taken at 29.25 us;
+    # one +3 in a window of 32 is 0.09 codes, past the 0.08 of 1% FS, so the first clean window starts
+    # at 29.75 us and ends 31 edges later, and PD crosses half the supply at 1.995 us
+    assert figures["wakeup_us"] == pytest.approx(29.75 + 31 * 0.5 - 1.995, abs=1e-3)
+
+
+def test_wake_with_a_dead_ring_fails():
+    from wintone import wake_bench
+    with pytest.raises(records.RecordError):
+        wake_bench.measure(synthetic_wake(0, 30.1e-6), 1.8)

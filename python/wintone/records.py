@@ -64,6 +64,17 @@ def level_at(record, name, when):
     return np.interp(when, time, record[name])
 
 
+def mean_between(record, name, start, stop):
+    """Time average of a waveform from start to stop, on the record's own time points."""
+    time, value = record["time"], record[name]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise RecordError(f"{name} is asked for from {start * 1e6:.3f} to {stop * 1e6:.3f} us, outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, value)
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
 def crossings(record, name, threshold, rising=True):
     """Times where the waveform crosses the threshold in one direction, interpolated."""
     time, value = record["time"], record[name] - threshold

@@ -8,15 +8,10 @@ from . import channel, records, simulate, transfer, wakeup
 RELEASE = 2e-6
 STOP = 64e-6
 RING_FLOOR_HZ = 100e3
-SAVED = channel.PLUS + channel.MINUS + ["v(valid)", "v(pd)", "v(xdut.php0)", "v(xdut.phm0)", "v(xdut.vgrst)"]
-CONTROL = f"""save i(vdd) i(vrefp) {' '.join(SAVED)}
+ACTIVE_WINDOW = 32 * channel.PERIOD
+SAVED = channel.PLUS + channel.MINUS + ["v(valid)", "v(pd)", "v(xdut.php0)", "v(xdut.phm0)", "v(xdut.vgrst)", "i(vdd)", "i(vrefp)"]
+CONTROL = f"""save {' '.join(SAVED)}
 tran 50n {STOP} uic
-meas tran valid_at when v(valid)={{vdd/2}} rise=1
-let window_end = valid_at + 16u
-meas tran vdd_avg avg i(vdd) from=$&valid_at to=$&window_end
-meas tran vrefp_avg avg i(vrefp) from=$&valid_at to=$&window_end
-let active = -(vdd_avg + vrefp_avg) * 1e6
-echo "active_current_ua = $&active"
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt {' '.join(SAVED)}"""
@@ -41,18 +36,19 @@ def measure(record, vdd):
     took, settled = wakeup.wakeup_time(edges, codes, release, valid, tolerance=tolerance)
     figures |= {"valid_us": (valid - release) * 1e6, "wakeup_us": took * 1e6, "settled_code": settled,
                 "code_changes": int((codes[1:] != codes[:-1]).sum())}
+
+    # mean supply current over 32 cycles after VALID; the sources report current into their + node
+    drawn = -(records.mean_between(record, "i(vdd)", valid, valid + ACTIVE_WINDOW)
+              + records.mean_between(record, "i(vrefp)", valid, valid + ACTIVE_WINDOW))
+    figures["active_current_ua"] = drawn * 1e6
     return figures
 
 
 def body():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log = simulate.run(folder, "wake", simulate.deck("wintone wake-up from power-down at zero input",
-                                                     {"t_pd": RELEASE, "t_step": 1, "vin": 0}, CONTROL))
-    active = [line for line in log.split("\n") if line.startswith("active_current_ua = ")]
-    if len(active) != 1:
-        raise records.RecordError("the active current was not measured")
-    print(active[0])
+    simulate.run(folder, "wake", simulate.deck("wintone wake-up from power-down at zero input",
+                                               {"t_pd": RELEASE, "t_step": 1, "vin": 0}, CONTROL))
     record = records.read_wrdata(folder / "wake.txt", SAVED, until=STOP)
     for name, value in measure(record, vdd).items():
         print(f"{name} = {value:.5g}")
