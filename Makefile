@@ -29,7 +29,7 @@ $(BUILD)/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.ys script
 
 # whole channel at typical: the five transfer levels and their figures
 typical: build
-	signoff sim signoff/wintone.toml transfer --corner tt
+	WINTONE_CORNERS=tt signoff sim signoff/wintone.toml transfer --corner tt
 
 # every corner of the whole-channel benches: several hours, not part of CI
 corners: build

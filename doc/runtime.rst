@@ -71,6 +71,13 @@ transfer levels and the wake run at tt, and the three sleep runs.
 A whole-channel transient at ff_hot from power-up through the VG reset release (14 us, PD released
 at 1 us) took 15.8 minutes on one thread while eight other runs shared the eight cores, about
 68 s of CPU time for each simulated microsecond, against the 12 s that the review's budget
-assumed. The sequencer alone runs at about 4.8 s for each microsecond at the same settings. At
-this speed the 64 us wake run and each 55 us transfer level take about an hour, so `minutes` is
-110 on both benches, and CI runs them at tt alone. `make corners` runs them at ss_cold and ff_hot.
+assumed. A 19 us run at ff_hot, which would have timed the first 5 us of conversion, was killed
+for memory and gave no figure. The sequencer alone runs at about 4.8 s for each microsecond at the
+same settings.
+
+Once the loop converts, the runs are slower still. In a CI run at tt the five 55 us transfer
+levels and the 64 us wake run had each used more than 85 minutes of CPU time without finishing,
+so a whole-channel bench cannot finish inside CI's time limit together with the rest. The
+transfer and wake benches therefore decline in CI and say so, and their rows stay open in
+signoff/pending. `make typical` runs the transfer at tt, and `make corners` runs every corner.
+`minutes` is 110 on both benches.

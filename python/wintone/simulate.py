@@ -45,14 +45,16 @@ def run(folder, name, text):
 
 
 def corner_allowed():
-    """Whole-channel runs take about an hour each at the flop-safe time step, so CI runs them at tt only.
+    """Whole-channel runs take one to two hours each on one thread, longer than CI can hold.
 
-    `make corners` sets WINTONE_CORNERS=all and runs them at every corner.
+    They are made when WINTONE_CORNERS names the corner or is "all": `make typical` sets tt and
+    `make corners` sets all. Elsewhere the bench says so and fails, and the rows it feeds stay open.
     """
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner == "tt" or os.environ.get(ALL_CORNERS) == "all":
+    wanted = os.environ.get(ALL_CORNERS, "")
+    if wanted == "all" or corner in wanted.split(","):
         return True
-    print(f"Error: whole-channel run at {corner} not made in this run; `make corners` makes it")
+    print(f"Error: whole-channel run at {corner} not made in this run; `make typical` (tt) and `make corners` make it")
     return False
 
 

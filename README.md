@@ -19,13 +19,34 @@ CLK, PD --> sequencer --> EN, BOOST, VGRST, RINGRST, PWREN, VALID     power_swit
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (xschem netlists with estimated wire loads, no drawn
+layout) and from one `signoff run signoff/wintone.toml` in CI, unless a row says otherwise. The loop
+model and the extracted core are not built yet, so no figure comes from either.
+
+| row | limit | ss_cold | tt | ff_hot | source |
+|---|---|---|---|---|---|
+| active supply current (uA) | 16 at tt | | not run | | schematic, wake bench |
+| power-down current (uA) | 2 | 0.071 | 0.085 | 0.603 | schematic, sleep bench |
+| wake-up time (us) | 50 | not run | not run | not run | schematic, wake bench |
+| transfer level error (% FS) | 2 | not run | not run | not run | schematic, transfer bench |
+| transfer slope against nominal (%) | +/-0.99 | not run | not run | not run | schematic, transfer bench |
+| transfer linearity (% FS) | 1 | not run | not run | not run | schematic, transfer bench |
+| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.1 | 13.3 | 14.8 | schematic, noise bench (.noise estimate) |
+| reference start-up (us) | 10 | 9.48 | 8.00 | 8.00 | schematic, reference bench |
+| loop gain | 0.6 to 1.1 | 0.817 | 0.818 | 0.669 | schematic block runs, model bench |
+| ring frequency with VDD moved 1.98 to 1.62 V, against before | at least 0.7 | 1.01 | 1.15 | 1.18 | schematic, supply bench |
+| SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
+
+"not run" means that no whole-channel run at that corner has finished yet. Each takes more than
+85 minutes on one thread (doc/runtime.rst), so CI does not make them: `make typical` and
+`make corners` do. Every open row, with its reason,
+is in signoff/pending, which `make check` prints.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the sequencer, runs the whole channel at typical and prints the five transfer levels' codes with the figures |
+| `make` | builds the netlists and the sequencer, runs the whole channel at typical and prints the five transfer levels' codes with the figures (several hours on five threads) |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make corners` runs the whole-channel benches at every corner, which takes several hours and is
