@@ -81,3 +81,41 @@ so a whole-channel bench cannot finish inside CI's time limit together with the 
 transfer and wake benches therefore decline in CI and say so, and their rows stay open in
 signoff/pending. `make typical` runs the transfer at tt, and `make corners` runs every corner.
 `minutes` is 110 on both benches.
+
+Bench run times
+---------------
+
+Wall time of each bench in one CI run on eight cores, `bash .ci/run` in a clean clone, which took
+9 minutes in all. Each bench ran once at each corner, with the others beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss_cold
+     - tt
+     - ff_hot
+   * - sleep (10 us whole channel, PD high)
+     - 338 s
+     - 331 s
+     - 296 s
+   * - supply
+     - 84 s
+     - 136 s
+     - 124 s
+   * - reference
+     - 77 s
+     - 79 s
+     - 76 s
+   * - model (each of eight mismatch samples at tt: 82 to 103 s)
+     - 66 s
+     - 84 s
+     - 100 s
+   * - noise
+     - 2 s
+     - 1 s
+     - 2 s
+   * - transfer and wake
+     - declined
+     - declined
+     - declined
