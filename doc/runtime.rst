@@ -76,8 +76,9 @@ for memory and gave no figure. The sequencer alone runs at about 4.8 s for each 
 same settings.
 
 Once the loop converts, the runs are slower still. In a CI run at tt the five 55 us transfer
-levels and the 64 us wake run had each used more than 85 minutes of CPU time without finishing,
-so a whole-channel bench cannot finish inside CI's time limit together with the rest. The
+levels and the 64 us wake run had each used more than 85 minutes of CPU time without finishing
+when that run was stopped, so a whole-channel bench cannot finish inside CI's time limit together
+with the rest. The
 transfer and wake benches therefore decline in CI and say so, and their rows stay open in
 signoff/pending. `make typical` runs the transfer at tt, and `make corners` runs every corner.
 `minutes` is 110 on both benches.
