@@ -46,6 +46,54 @@ with both rings held in reset, so the loop gain in the running channel may diffe
 the loop_gain row. The cause is open. The runs saved one phase of each ring, too few for the
 phase-corrected mean, which the transfer bench now takes from both edges of all seven phases.
 
+Loop gain with the rings running
+--------------------------------
+
+The model bench measures Gdac with both rings held in reset, so the first suspect for the swinging
+codes was a loop gain in the running channel above the 0.66 of the loop_gain row. A block run with
+both rings running answers it: the reference, the frontend and both rings, each phase loaded by a
+sky130_fd_sc_hd__dfrtp_1, with slice 0 of the DAC stepped from 0 to +1 at 10 us (gear, trtol 1, tt).
+Ring P less ring M moved by -188.4 kHz, where Kf times Gdac from the held runs gives 189 kHz, so
+the loop gain of the running channel is 0.66 as well. The same deck with the input stepped by 1 mV
+and 4 mV moved the rings apart by 7.4 and 31.4 kHz (the model bench's gm and Kf give 7.6 and 30.3),
+and their phase difference grew steadily, so the two rings do not pull each other through the
+shared tail. Neither explains the swing. A phase-domain model of the loop (seven PFDs on matching
+stages, sampling on the rising clock edge and the DAC moving on the falling one) keeps the code
+within one step of its mean at a loop gain of 0.66, and swings it by 3 to 5 only at a loop gain
+of 2 or more.
+
+PFD states that do not follow the ring edges
+--------------------------------------------
+
+Three transfer levels (-45, 0 and +45 mV) were run again at tt on the transfer bench's deck
+(python/wintone/simulate.py, gear, trtol 1, sequencer through d_cosim, netlists of this revision,
+outside signoff so without hsa mode), saving all fourteen ring phases, the detectors' UP and DN,
+the DAC nets and the gate nodes. The mean codes over the bench's 64-code window read -1.625,
+-0.078 and +1.625 against +/-1.8 from s_nom, with three PFD slips at each of +/-45 mV. The gate
+nodes move by 16.9 mV for each code and the input reaches them as 30.4 mV, so the DAC and the
+input coupling are as designed.
+
+An ideal PFD fed by the same ring edges disagrees with the detectors' sampled outputs at 228, 298
+and 256 of 560 samples. The detector is always one step behind the leading ring. The same count
+comes out of smaller decks: the reference, frontend, rings, detectors and slices without the
+sequencer, the header or the capture flops (76 of 161 samples wrong at +45 mV, none at 0 mV where
+the rings stay in phase), and two rings on ideal currents with seven detectors (the pfd bench,
+below). In the last deck a DN flop of one detector fell from 1.8 V to 0.04 V within one accepted
+time step of 350 ps, with its clock high and steady and its reset high, while the other ring's phase
+began to rise. Replaying the same phase and clock waveforms from ideal sources into one detector, at
+trtol 1, 4 and 7, gives the right states every time, and so does the detector in the logic bench.
+
+Squaring the phases up with a sky130_fd_sc_hd__clkbuf_1 in front of each PFD flop did not help (70
+of 161 wrong in the smaller channel deck), so the level shifter's 1 ns edge is not the cause, and
+the buffers were taken out again. A flop that changes state within one time step with no clock or
+reset edge is what the digital design notes record for reltol above 1e-3 and for a dfxtp_1 at
+ff_hot at trtol 1, so the integration settings are the first suspect.
+
+The pfd bench (python/wintone/pfd_bench.py, row pfd_function) keeps this case in CI: two rings at
+1.05 and 0.90 uA from ideal sources, seven detectors on their level shifters, 10.5 us at gear and
+trtol 1, each sampled state against an ideal PFD through the same edges. At tt it gives 59 wrong of
+112 (52 with the buffers), ``signoff sim signoff/wintone.toml pfd --corner tt``.
+
 Wake run killed for memory
 --------------------------
 

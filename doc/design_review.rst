@@ -220,7 +220,9 @@ faults that the drain-driven rings and the simulation rules create (L8 to L12).
        unquantized, in codes) at +90 mV within 0.01 code, and counts PFD slips.
      - ``make convergence`` at tt and ff_hot; the transfer bench prints the corrected means, the slips
        and the peak phase of every level. The study has not been run to its end yet
-       (convergence_study in signoff/pending).
+       (convergence_study in signoff/pending). The pfd bench (row pfd_function) checks the
+       detectors' sampled states against an ideal PFD through the edges of two running rings at the
+       whole-channel settings; it fails at tt (pfd_function in signoff/pending).
    * - L9
      - high
      - A drain-driven ring at constant current swings less when hot and at ff, so its frequency and

@@ -154,6 +154,78 @@ count, because every phase edge becomes three regenerative edges at different ti
 in 15 to 20 time points. The rings and their level shifters take about 60% of the iterations of a
 converting run, and the detectors and slices most of the rest.
 
+Level-shifter variants were tried on the ring deck (two rings at 0.97 and 1.02 uA from ideal
+sources, each phase loaded by a sky130_fd_sc_hd__dfrtp_1, 12 us at tt, gear, trtol 1). None of them
+brought the count down far enough to keep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - Newton iterations
+     - accepted and rejected time points
+   * - level shifters as drawn
+     - 65,608
+     - 10,113 and 4,691
+   * - no level shifters
+     - 14,356
+     - 2,302 and 1,105
+   * - no output inverter (phase taken from the cross-coupled stage)
+     - 54,295
+     - 8,197 and 4,004
+   * - no input inverters (cross-coupled stage driven by the stage node and the next one)
+     - 64,409
+     - 9,440 and 4,675
+   * - 2 fF on each cross-coupled node
+     - 65,618
+     - 10,050 and 4,730
+   * - cross-coupled pMOS at L 1 instead of 2
+     - 66,122
+     - 9,212 and 4,406
+   * - cross-coupled pMOS at L 0.5
+     - 91,672
+     - 9,635 and 4,607
+   * - cross-coupled nMOS at W 4 instead of 2
+     - 64,451
+     - 10,200 and 4,600
+   * - abstol 1e-10 and vntol 1e-5
+     - 64,745
+     - 10,129 and 4,699
+   * - itl4 = 40, or gmin = 1e-10
+     - 65,608 and 66,540
+     - unchanged
+
+Each flip of a cross-coupled stage costs about 200 Newton iterations of the whole circuit, whatever
+its sizes, and the two rings flip twenty of them in every microsecond. The rejected points are
+truncation-error rejections (itl4 changes nothing).
+
+The truncation-error factor was tried on a smaller deck, the frontend with both rings running and
+one DAC slice stepped from 0 to +1 at 10 us (reference, frontend, two rings, 14 load flops, 18 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Newton iterations
+     - accepted time points
+     - ring P less ring M after the step (kHz)
+   * - 0.25
+     - 104,583
+     - 19,359
+     - -188.42
+   * - 1
+     - 73,117
+     - 11,323
+     - -188.44
+   * - 4
+     - 59,303
+     - 5,827
+     - -188.60
+
+trtol 4 halves the time points but raises the iterations for each point, so it saves 19%, and it
+moves the frequency step by 0.08%. Neither lever reaches the factor of three that the run budget
+needs.
+
 A 55 us transfer level at tt therefore takes about 21,000 iterations of wake-up and about 385,000
 of conversion, which is near 95 minutes of one core at 14 ms an iteration. The five transfer levels
 at tt, run by hand on the bench's code outside signoff (so with 290 s of setup), took 389,381 to
@@ -163,6 +235,48 @@ at tt, run by hand on the bench's code outside signoff (so with 290 s of setup),
 18 wake and transfer runs of the three corners would need about 30 CPU-hours, so CI makes none of
 them: `make typical` makes the five transfer levels and the wake run at tt, and `make corners`
 makes every corner. The rows they feed stay open in signoff/pending.
+
+The runs of this revision's netlists at tt, with the machine at a load of 4 to 6 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - Newton iterations
+     - accepted and rejected time points
+     - setup (s)
+     - CPU (s)
+     - memory (GB)
+   * - wake, 64 us, under signoff (hsa mode)
+     - 487,147
+     - 67,967 and 29,709
+     - 14
+     - 9,113
+     - not read
+   * - transfer level -45 mV, 54.8 us, by hand (no hsa mode)
+     - 409,059
+     - 57,287 and about 25,000
+     - 167
+     - 6,998
+     - 2.34
+   * - transfer level 0 mV
+     - 410,066
+     - 57,424 and 25,178
+     - 168
+     - 7,093
+     - 2.34
+   * - transfer level +45 mV
+     - 405,523
+     - 57,121 and about 25,000
+     - 169
+     - 6,982
+     - 2.34
+   * - pfd bench, 10.5 us, two rings and seven detectors (iterations not read)
+     - not read
+     - not read
+     - not read
+     - about 900
+     - not read
 
 Co-simulated sequencer
 ----------------------

@@ -26,10 +26,11 @@ extracted core are not built yet, so no figure comes from either.
 
 | row | limit | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|---|
-| active supply current (uA) | 16 at tt | | no figure | | wake bench, by hand at tt, killed for memory at 52 us |
+| active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt (`signoff sim`), read from its record |
 | power-down current (uA) | 2 | 0.070 | 0.085 | 1.19 | sleep bench |
-| wake-up time (us) | 50 | not run | no figure | not run | wake bench, by hand at tt, killed for memory at 52 us |
-| transfer level error (% FS) | 2 | not run | 20.8 | not run | transfer bench, by hand at tt |
+| wake-up time (us) | 50 | not run | never settles | not run | wake bench at tt (`signoff sim`) |
+| mean code at -45, 0, +45 mV (s_nom gives -1.8, 0, +1.8) | | not run | -1.625, -0.078, +1.625 | not run | transfer bench's deck, by hand at tt |
+| transfer level error (% FS) | 2 | not run | 20.8 (earlier netlist) | not run | transfer bench, by hand at tt |
 | transfer slope against nominal (%) | +/-0.99 | not run | -33.8 | not run | transfer bench, by hand at tt |
 | transfer linearity (% FS) | 1 | not run | 3.65 | not run | transfer bench, by hand at tt |
 | front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.1 | 13.3 | 14.7 | noise bench (.noise estimate) |
@@ -39,22 +40,26 @@ extracted core are not built yet, so no figure comes from either.
 | ring frequency (MHz) | below 1 | 0.49 | 0.72 | 0.98 | model bench (block runs) |
 | ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.868 | 0.894 | 0.908 | supply bench |
 | detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench |
+| detectors on two running rings, wrong states of 112 | 0 | | 59 | | pfd bench |
 | sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
 The short benches' figures come from `signoff sim signoff/wintone.toml BENCH --corner CORNER` on the
-final netlists, and CI's `signoff run` repeats them. The tt whole-channel figures come from the
-transfer and wake benches' own code run by hand at tt (python -m wintone.transfer_bench and
-wintone.wake_bench with the corner's header and netlist) on the netlist before the ring's SLEEP
-devices were added, which are off while the channel runs, and without signoff's start-up file, so
-ngspice's hsa compatibility mode was off in those runs. The transfer's phase-corrected means were
-not taken from these runs, because they saved only one phase of each ring, and the figures above
-were taken from their records with the bench's own code and mean functions.
+final netlists, and CI's `signoff run` repeats them. The tt wake figures come from
+`WINTONE_CORNERS=tt signoff sim signoff/wintone.toml wake --corner tt`, whose bench stopped at the
+wake-up figure, so the active current was read from its record with the bench's own functions. The
+three transfer levels were run by hand on the transfer bench's deck (python/wintone/simulate.py)
+without signoff's start-up file, and their means come from the bench's own measure function. The
+20.8% FS level error and the slope and linearity rows come from the five levels of an earlier
+netlist, run the same way.
 
-At tt the channel converts with the right sign: the five levels from -90 mV to +90 mV read -2.03,
--1.41, -0.09, +1.39 and +2.53 codes, a slope of 26.5 codes/V against the nominal 40. The codes
-swing by 3 to 5 around each level, and at 0 mV the two rings drift apart by about 0.6 cycles over
-34 us, so the PFDs slip and the levels read low. The cause is not found yet.
+At tt the channel converts with the right sign, but the codes swing by 3 to 5 around each level
+and the PFDs slip. The detectors' sampled states disagree with an ideal PFD fed by the same ring
+edges at about half of all samples, in the whole channel, in smaller decks and in the pfd bench.
+A flop of the detector was seen to lose its state within one time step with no clock or reset
+edge, which points at the integration settings, but the cause is not settled
+(doc/design_notes_channel.rst). The wake run at tt and the three transfer levels of -45, 0 and
++45 mV were made with this revision's netlists.
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
 
