@@ -87,12 +87,20 @@ Squaring the phases up with a sky130_fd_sc_hd__clkbuf_1 in front of each PFD flo
 of 161 wrong in the smaller channel deck), so the level shifter's 1 ns edge is not the cause, and
 the buffers were taken out again. A flop that changes state within one time step with no clock or
 reset edge is what the digital design notes record for reltol above 1e-3 and for a dfxtp_1 at
-ff_hot at trtol 1, so the integration settings are the first suspect.
+ff_hot at trtol 1, so the integration settings were the first suspect. The rings-and-detectors deck
+(reference, frontend, both rings running apart on a 4 mV input and a DAC step, seven detectors) was
+run again at trtol 0.25. The raw PFD states, read every 50 ns, then agree with the ideal PFD at 988
+of 989 reads (the other one falls on a ring edge), where trtol 1 gave 460 wrong of 990 on the same
+deck. The PFD slips are therefore an artifact of the integration at trtol 1, not of the circuit,
+and the deck at trtol 0.25 took 10,000 Newton iterations for each simulated us against 7,800 at
+trtol 1. The whole-channel harness and the pfd bench still run at trtol 1 in this revision; the
+whole channel has not yet been run at 0.25.
 
 The pfd bench (python/wintone/pfd_bench.py, row pfd_function) keeps this case in CI: two rings at
 1.05 and 0.90 uA from ideal sources, seven detectors on their level shifters, 10.5 us at gear and
-trtol 1, each sampled state against an ideal PFD through the same edges. At tt it gives 59 wrong of
-112 (52 with the buffers), ``signoff sim signoff/wintone.toml pfd --corner tt``.
+trtol 1, each sampled state against an ideal PFD through the same edges. It gives 51, 59 and 34 wrong of
+about 112 at ss_cold, tt and ff_hot in CI's run (52 at tt with the buffers, ``signoff sim
+signoff/wintone.toml pfd --corner tt``).
 
 Wake run killed for memory
 --------------------------

@@ -323,3 +323,6 @@ signoff counts a command bench as one core whatever it starts, so the whole-chan
 number of slots is the machine's cores or its memory in units of 2.8 GB, whichever is fewer (8 on
 8 cores and 24 GB). ``WINTONE_SLOTS`` sets another number. Each bench prints its runs' CPU minutes,
 peak memory, setup time and Newton iterations for each time point.
+
+A clean-clone ``bash .ci/run`` of this revision (no whole-channel wake or transfer run, the pfd
+bench at three corners) took 30 minutes of wall time and 143 CPU-minutes on 8 cores.

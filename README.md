@@ -40,7 +40,7 @@ extracted core are not built yet, so no figure comes from either.
 | ring frequency (MHz) | below 1 | 0.49 | 0.72 | 0.98 | model bench (block runs) |
 | ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.868 | 0.894 | 0.908 | supply bench |
 | detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench |
-| detectors on two running rings, wrong states of 112 | 0 | | 59 | | pfd bench |
+| detectors on two running rings at trtol 1, wrong states of about 112 | 0 | 51 | 59 | 34 | pfd bench |
 | sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
@@ -57,8 +57,9 @@ At tt the channel converts with the right sign, but the codes swing by 3 to 5 ar
 and the PFDs slip. The detectors' sampled states disagree with an ideal PFD fed by the same ring
 edges at about half of all samples, in the whole channel, in smaller decks and in the pfd bench.
 A flop of the detector was seen to lose its state within one time step with no clock or reset
-edge, which points at the integration settings, but the cause is not settled
-(doc/design_notes_channel.rst). The wake run at tt and the three transfer levels of -45, 0 and
+edge. The same rings and detectors at trtol 0.25 give the right PFD states, so the slips are an
+artifact of the whole-channel setting of trtol 1, and the whole channel has not been run at 0.25
+yet (doc/design_notes_channel.rst). The wake run at tt and the three transfer levels of -45, 0 and
 +45 mV were made with this revision's netlists.
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
