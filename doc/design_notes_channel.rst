@@ -100,7 +100,9 @@ The pfd bench (python/wintone/pfd_bench.py, row pfd_function) keeps this case in
 1.05 and 0.90 uA from ideal sources, seven detectors on their level shifters, 10.5 us at gear and
 trtol 1, each sampled state against an ideal PFD through the same edges. It gives 51, 59 and 34 wrong of
 about 112 at ss_cold, tt and ff_hot in CI's run (52 at tt with the buffers, ``signoff sim
-signoff/wintone.toml pfd --corner tt``).
+signoff/wintone.toml pfd --corner tt``). The bench's own code with its deck at trtol 0.25, run by
+hand on the corners' headers and netlists from that CI run, gives 0 wrong of 111, 112 and 112 at
+ss_cold, tt and ff_hot, in about 19 CPU-minutes a corner.
 
 Wake run killed for memory
 --------------------------
