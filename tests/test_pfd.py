@@ -13,10 +13,10 @@ def square(time, first, period):
     return np.where((time >= first) & (((time - first) % period) < period / 2), VDD, 0.0)
 
 
-def synthetic(lead=0.3e-6, samples=None):
-    """One detector pair with P leading M by lead, and outputs that an ideal PFD would show."""
+def synthetic(advance=0.3e-6, samples=None):
+    """One detector pair with P ahead of M by advance, and outputs that an ideal PFD would show."""
     time = np.arange(0, 12e-6, 1e-9)
-    record = {"time": time, "v(p)": square(time, 1.0e-6, PERIOD), "v(m)": square(time, 1.0e-6 + lead, PERIOD)}
+    record = {"time": time, "v(p)": square(time, 1.0e-6, PERIOD), "v(m)": square(time, 1.0e-6 + advance, PERIOD)}
     edges_p = records.crossings(record, "v(p)", VDD / 2)
     edges_m = records.crossings(record, "v(m)", VDD / 2)
     up, down = np.zeros_like(time), np.zeros_like(time)
