@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, pfd, records
+from . import channel, pfd, records, simulate
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RELEASE = 1.0e-6
@@ -25,7 +25,7 @@ DECK = """wintone detectors on two running rings
 .include {header}
 .include {netlist}
 .include {stdcells}
-.option klu method=gear trtol=1
+{options}
 
 vdd VDD 0 {{vdd}}
 ip VDD IOP {current_p}
@@ -61,7 +61,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     detectors = "\n".join(f"xdetector{k} VDD 0 PHP{k} PHM{k} CLKD CLK_B RINGRST UP{k} DN{k} detector"
                           for k in range(channel.SLICES))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], stdcells=STDCELLS,
+    deck = DECK.format(options=simulate.options(), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], stdcells=STDCELLS,
                        current_p=CURRENT_P, current_m=CURRENT_M, release=RELEASE, release_end=RELEASE + 2e-9,
                        detectors=detectors, saved=" ".join(SAVED), stop=STOP)
     (folder / "pfd.sp").write_text(deck)
