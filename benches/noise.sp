@@ -25,7 +25,8 @@ rinm INM_SOURCE INM 1k
 
 xfrontend VDDF 0 INP INM VBN VBP VBT VGRST VGRST_B IOP IOM
 + A_P0 A_P1 A_P2 A_P3 A_P4 A_P5 A_P6 B_P0 B_P1 B_P2 B_P3 B_P4 B_P5 B_P6
-+ A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6 frontend
++ A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6
++ VREFP VREFP VREFM VREFM VREFP VREFP VREFM VREFM frontend
 
 * test currents for the gate-node resistance, zero until the last ac run
 itest_np 0 xfrontend.GNP dc 0 ac 0

@@ -48,7 +48,8 @@ rb_m5 VREFM B_M5 2k
 rb_m6 VREFM B_M6 2k
 
 xreference VDD VSS EN BOOST VBN VBP VBT ITRIM reference
-xfrontend VDD VSS INP INM VBN VBP VBT VGRST VGRST_B IOP IOM A_P0 A_P1 A_P2 A_P3 A_P4 A_P5 A_P6 B_P0 B_P1 B_P2 B_P3 B_P4 B_P5 B_P6 A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6 frontend
+xfrontend VDD VSS INP INM VBN VBP VBT VGRST VGRST_B IOP IOM A_P0 A_P1 A_P2 A_P3 A_P4 A_P5 A_P6 B_P0 B_P1 B_P2 B_P3 B_P4 B_P5 B_P6 A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6
++ VREFP VREFP VREFM VREFM VREFP VREFP VREFM VREFM frontend
 xring_p VDD VSS IOP RINGRST PHP0 PHP1 PHP2 PHP3 PHP4 PHP5 PHP6 VSS ring
 xring_m VDD VSS IOM RINGRST PHM0 PHM1 PHM2 PHM3 PHM4 PHM5 PHM6 VSS ring
 xtrim VDD VSS ITRIM VSS VSS VSS VSS VSS VSS VSS IOP IOM trim

@@ -15,8 +15,10 @@ xheader VDD VDDG PWREN_B power_switch
 * bias
 xreference VDD VSS EN BOOST VBN VBP VBT ITRIM reference
 
-* front end; the Gm inverts, so INP is taken on the side whose ring it must slow (ring M)
-xfrontend VDD VSS INM INP VBN VBP VBT VGRST VGRST_B IOP IOM A_P0 A_P1 A_P2 A_P3 A_P4 A_P5 A_P6 B_P0 B_P1 B_P2 B_P3 B_P4 B_P5 B_P6 A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6 frontend
+* front end; the Gm inverts, so INP is taken on the side whose ring it must slow (ring M).
+* The recentring lines sit at mid-code (two on each rail) until the servo drives them.
+xfrontend VDD VSS INM INP VBN VBP VBT VGRST VGRST_B IOP IOM A_P0 A_P1 A_P2 A_P3 A_P4 A_P5 A_P6 B_P0 B_P1 B_P2 B_P3 B_P4 B_P5 B_P6 A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6
++ VREFP VREFP VREFM VREFM VREFP VREFP VREFM VREFM frontend
 
 * rings and offset trim, trim code held at zero current until the servo exists
 xring_p VDD VSS IOP RINGRST PHP0 PHP1 PHP2 PHP3 PHP4 PHP5 PHP6 PWREN_B ring

@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SLICES = 7
+RECENTRING_MID = ("vrefp", "vrefp", "vrefm", "vrefm")
 TS = 0.5e-6
 CIN_GATE = ("GNP", "INP")
 DAC_PREFIXES = ("A_P", "B_P")
@@ -135,6 +136,12 @@ def frontend_run():
             sources.append(
                 f"V{net} {net.lower()} 0 pwl(0 {{{start}}} {t_dac}u {{{start}}} "
                 f"{t_dac + 0.005}u {{{end}}})")
+    # recentring lines at mid-code, as the top level holds them
+    for side in "PM":
+        for k, rail in enumerate(RECENTRING_MID):
+            net = f"r_{side.lower()}{k}"
+            nets.append(net)
+            sources.append(f"VR_{side}{k} {net} 0 {{{rail}}}")
     step = 0.01
     text = FRONTEND_DECK.format(
         header=HEADER, netlist=NETLIST, stdcells=STDCELLS,

@@ -10,11 +10,12 @@ from contextlib import contextmanager
 
 from . import channel, records
 
-# integration of every whole-channel run (doc/runtime.rst). ngspice holds trtol at 1 or below
-# once a d_cosim device is in the deck. A looser reltol halves the cost of a run, but the kit
-# flops of the logic bench then take wrong states, so reltol stays at ngspice's default.
+# integration of every whole-channel run (doc/runtime.rst). At trtol 1 the detectors' kit flops
+# lost their state within one time step with no clock edge (pfd bench), so trtol is 0.25. A looser
+# reltol halves the cost of a run, but the kit flops of the logic bench then take wrong states, so
+# reltol stays at ngspice's default.
 METHOD = "gear"
-TRTOL = 1.0
+TRTOL = 0.25
 STEP_LIMIT = 50e-9
 
 # a whole-channel run holds about 2.5 GB, so the slots are sized by memory as well as by cores
