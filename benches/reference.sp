@@ -21,7 +21,8 @@ vcm1 CM1 0 0.9
 rinp1 CM1 INP1 1k
 rinm1 CM1 INM1 1k
 xfrontend1 VDD1 0 INP1 INM1 VBN1 VBP1 VBT1 VGRST1 VGRST1_B IOP1 IOM1
-+ A1 A1 A1 A1 A1 A1 A1 B1 B1 B1 B1 B1 B1 B1 A1 A1 A1 A1 A1 A1 A1 B1 B1 B1 B1 B1 B1 B1 frontend
++ A1 A1 A1 A1 A1 A1 A1 B1 B1 B1 B1 B1 B1 B1 A1 A1 A1 A1 A1 A1 A1 B1 B1 B1 B1 B1 B1 B1
++ VREFP1 VREFP1 VREFM1 VREFM1 VREFP1 VREFP1 VREFM1 VREFM1 frontend
 xra1 A1 VREFP1 0 sky130_fd_pr__res_high_po_0p35 L=0.5
 xrb1 B1 VREFM1 0 sky130_fd_pr__res_high_po_0p35 L=0.5
 xring_p1 VDD1 0 IOP1 VDD1 P10 P11 P12 P13 P14 P15 P16 0 ring
@@ -43,7 +44,8 @@ vcm2 CM2 0 0.9
 rinp2 CM2 INP2 1k
 rinm2 CM2 INM2 1k
 xfrontend2 VDD2 0 INP2 INM2 VBN2 VBP2 VBT2 VGRST2 VGRST2_B IOP2 IOM2
-+ A2 A2 A2 A2 A2 A2 A2 B2 B2 B2 B2 B2 B2 B2 A2 A2 A2 A2 A2 A2 A2 B2 B2 B2 B2 B2 B2 B2 frontend
++ A2 A2 A2 A2 A2 A2 A2 B2 B2 B2 B2 B2 B2 B2 A2 A2 A2 A2 A2 A2 A2 B2 B2 B2 B2 B2 B2 B2
++ VREFP2 VREFP2 VREFM2 VREFM2 VREFP2 VREFP2 VREFM2 VREFM2 frontend
 xra2 A2 VREFP2 0 sky130_fd_pr__res_high_po_0p35 L=0.5
 xrb2 B2 VREFM2 0 sky130_fd_pr__res_high_po_0p35 L=0.5
 xring_p2 VDD2 0 IOP2 VDD2 P20 P21 P22 P23 P24 P25 P26 0 ring
