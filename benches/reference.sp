@@ -76,6 +76,11 @@ let enable_case = 1e6 * (max(settle_n1, settle_p1) - 4u)
 let ramp_case = 1e6 * max(settle_n2, settle_p2)
 let startup = max(enable_case, ramp_case)
 let total_ua = -1e6 * idd1
+* a core stuck at zero current also settles, so a dead bias reads as never started in the record
+if (vbn1_end < 0.2) | (vbn2_end < 0.2) | (total_ua < 0.5)
+  echo "the reference did not start: VBN ends at $&vbn1_end and $&vbn2_end V, $&total_ua uA"
+  let startup = 30
+end
 echo "startup_us = $&startup"
 echo "startup_enable_us = $&enable_case"
 echo "startup_ramp_us = $&ramp_case"

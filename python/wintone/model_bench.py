@@ -28,14 +28,14 @@ ICTL vsrc ictl {ictl}
 VRST rstd 0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.505u 0)
 RRST rstd rst 1k
 XRING vdd 0 ictl rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 0 ring
-{loads}
+{loads}{pair}
 .control
 set num_threads=1
-save v(ph0) v(ictl)
+save v(ph0) v(ictl){pair_save}
 tran 1n {stop}u 0 2n
 meas tran first when v(ph0)={half} rise=3
 meas tran last when v(ph0)={half} rise=8
-meas tran swing avg v(ictl) from=5u to={stop}u
+meas tran swing avg v(ictl) from=5u to={stop}u{pair_meas}
 .endc
 .end
 """
@@ -107,17 +107,34 @@ def measure(output, name, deck_name):
     return float(match.group(1))
 
 
-def ring_frequency(ictl, vdd):
-    name = f"ring_{ictl * 1e9:.0f}na.sp"
+def ring_frequency(ictl, vdd, pair=False):
+    """Frequency and swing of a ring at ictl; with pair, also the frequency of a second ring at the
+    same current, which under mismatch carries its own draw as ring M does in the channel."""
+    name = f"ring_{ictl * 1e9:.0f}na{'_pair' if pair else ''}.sp"
     loads = "\n".join(f"XLOAD{k} ph{k} 0 vload 0 0 vload vload q{k} sky130_fd_sc_hd__dfrtp_1"
                        for k in range(SLICES))
+    pair_text = pair_save = pair_meas = ""
+    if pair:
+        pair_text = "\n".join(
+            [f"VSRCM vsrcm 0 {{vdd}}", f"ICTLM vsrcm ictlm {ictl:.6e}",
+             "XRINGM vdd 0 ictlm rst pm0 pm1 pm2 pm3 pm4 pm5 pm6 0 ring"]
+            + [f"XLOADM{k} pm{k} 0 vload 0 0 vload vload qm{k} sky130_fd_sc_hd__dfrtp_1" for k in range(SLICES)])
+        pair_text = "\n" + pair_text
+        pair_save = " v(pm0)"
+        pair_meas = (f"\nmeas tran first_m when v(pm0)={vdd / 2} rise=3"
+                     f"\nmeas tran last_m when v(pm0)={vdd / 2} rise=8")
     text = RING_DECK.format(ictl_ua=ictl * 1e6, header=HEADER, netlist=NETLIST,
                             stdcells=STDCELLS, ictl=f"{ictl:.6e}", stop=20,
-                            half=vdd / 2, loads=loads)
+                            half=vdd / 2, loads=loads, pair=pair_text, pair_save=pair_save,
+                            pair_meas=pair_meas)
     output = run(name, text)
     first = measure(output, "first", name)
     last = measure(output, "last", name)
-    return 5 / (last - first), measure(output, "swing", name)
+    frequency = 5 / (last - first)
+    if not pair:
+        return frequency, measure(output, "swing", name)
+    other = 5 / (measure(output, "last_m", name) - measure(output, "first_m", name))
+    return frequency, measure(output, "swing", name), other
 
 
 def frontend_run():
@@ -154,7 +171,7 @@ def frontend_run():
               for key in ("i0", "d_before", "d_dac", "d_in", "vds_reset", "vdsat_n")}
     gdac = values["d_dac"] - values["d_before"]
     gm = (values["d_in"] - values["d_dac"]) / step
-    return values["i0"], gm, gdac, values["vdsat_n"]
+    return values["i0"], gm, gdac, values["vdsat_n"], values["d_before"]
 
 
 def slope_from_netlist(vref_span):
@@ -182,16 +199,21 @@ def main():
     params = read_params(HEADER)
     vdd = float(os.environ.get("SIGNOFF_VDD", params.get("vdd", 1.8)))
 
-    i0, gm, gdac, vdsat = frontend_run()
+    i0, gm, gdac, vdsat, d_before = frontend_run()
     if not 0.2e-6 < abs(i0) < 3e-6:
         sys.exit(f"frontend control current {i0:.3e} A is out of range")
     i0 = abs(i0)
     delta = 0.1 * i0
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (low, _), (mid, swing), (high, _) = pool.map(
-            lambda i: ring_frequency(i, vdd), (i0 - delta, i0, i0 + delta))
+        (low, _), (mid, swing, mid_m), (high, _) = pool.map(
+            lambda case: ring_frequency(case[0], vdd, pair=case[1]),
+            ((i0 - delta, False), (i0, True), (i0 + delta, False)))
     kf = (high - low) / (2 * delta)
     loop_gain = SLICES * kf * abs(gdac) * TS
+
+    # differential offset at zero input that the trim must null: the Gm's control-current
+    # difference at zero code plus the rings' frequency difference at equal current, over Kf
+    offset = d_before + (mid - mid_m) / kf
 
     print(f"i0_ua = {i0 * 1e6:.4f}")
     print(f"ring_mhz = {mid * 1e-6:.4f}")
@@ -199,6 +221,10 @@ def main():
     print(f"gm_us = {gm * 1e6:.4f}")
     print(f"gdac_na = {gdac * 1e9:.4f}")
     print(f"loop_gain = {loop_gain:.4f}")
+    print(f"ring_m_mhz = {mid_m * 1e-6:.4f}")
+    print(f"offset_gm_na = {d_before * 1e9:.4f}")
+    print(f"offset_na = {abs(offset) * 1e9:.4f}")
+    print(f"offset_input_uv = {abs(offset / gm) * 1e6:.2f}")
     # the ring's supply is the Gm output, so the swing is also the Gm nMOS drain voltage
     print(f"ring_swing_v = {swing:.4f}")
     print(f"gm_nmos_vds_v = {swing:.4f}")
