@@ -93,16 +93,17 @@ run again at trtol 0.25. The raw PFD states, read every 50 ns, then agree with t
 of 989 reads (the other one falls on a ring edge), where trtol 1 gave 460 wrong of 990 on the same
 deck. The PFD slips are therefore an artifact of the integration at trtol 1, not of the circuit,
 and the deck at trtol 0.25 took 10,000 Newton iterations for each simulated us against 7,800 at
-trtol 1. The whole-channel harness and the pfd bench still run at trtol 1 in this revision; the
-whole channel has not yet been run at 0.25.
+trtol 1. The whole-channel harness (python/wintone/simulate.py), and with it the pfd bench, now
+runs at trtol 0.25.
 
 The pfd bench (python/wintone/pfd_bench.py, row pfd_function) keeps this case in CI: two rings at
-1.05 and 0.90 uA from ideal sources, seven detectors on their level shifters, 10.5 us at gear and
-trtol 1, each sampled state against an ideal PFD through the same edges. It gives 51, 59 and 34 wrong of
-about 112 at ss_cold, tt and ff_hot in CI's run (52 at tt with the buffers, ``signoff sim
-signoff/wintone.toml pfd --corner tt``). The bench's own code with its deck at trtol 0.25, run by
-hand on the corners' headers and netlists from that CI run, gives 0 wrong of 111, 112 and 112 at
-ss_cold, tt and ff_hot, in about 19 CPU-minutes a corner.
+1.05 and 0.90 uA from ideal sources, seven detectors on their level shifters, 10.5 us at the
+harness's settings, each sampled state against an ideal PFD through the same edges. At trtol 1 it
+gave 51, 59 and 34 wrong of about 112 at ss_cold, tt and ff_hot in CI's run (52 at tt with the
+buffers). The bench's own code with its deck at trtol 0.25, run by hand on the corners' headers and
+netlists from that CI run, gave 0 wrong of 111, 112 and 112, in about 19 CPU-minutes a corner. With
+the harness at 0.25, ``signoff sim signoff/wintone.toml pfd --corner tt`` gives 0 wrong of 112 in
+19.3 CPU-minutes.
 
 Wake run killed for memory
 --------------------------

@@ -41,8 +41,11 @@ Kit transistors of each block, counted from the netlists (the first landing's in
 Integration
 -----------
 
-Whole-channel runs use gear, trtol 1, ngspice's default reltol of 1e-3, a 50 ns step limit and KLU.
-ngspice lowers trtol to 1 by itself once a d_cosim device is in the deck. Trapezoidal integration
+Whole-channel runs use gear, trtol 0.25, ngspice's default reltol of 1e-3, a 50 ns step limit and
+KLU. At trtol 1 the detectors' flops lost their state within one time step with no clock edge, so
+about half of all sampled PFD states were wrong (pfd bench, doc/design_notes_channel.rst), and 0.25
+costs about 30% more iterations for each simulated us. ngspice lowers trtol to 1 by itself once a
+d_cosim device is in the deck. Trapezoidal integration
 made the rings' phase difference run away after a step in the first landing's runs, so it is not
 used. Looser tolerances were tried and dropped:
 

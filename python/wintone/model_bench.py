@@ -231,8 +231,13 @@ def main():
     print(f"gm_nmos_vdsat_v = {vdsat:.4f}")
     span = params.get("vrefp", 1.0) - params.get("vrefm", 0.55)
     s_nom = slope_from_netlist(span)
-    if s_nom is not None:
-        print(f"s_nom = {s_nom:.4f}")
+    if s_nom is None:
+        sys.exit("no Cin or DAC capacitor found on the frontend's gate node")
+    print(f"s_nom = {s_nom:.4f}")
+    # codes per volt of the block run: the input step's current over one slice's DAC step
+    block_slope = abs(gm / gdac)
+    print(f"block_slope = {block_slope:.4f}")
+    print(f"block_slope_error_pct = {100 * (block_slope / s_nom - 1):.4f}")
 
 
 if __name__ == "__main__":
