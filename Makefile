@@ -7,11 +7,11 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlist rtl cosim typical corners convergence test check clean
+.PHONY: all build netlist layout rtl cosim typical corners convergence crossed test check clean
 
 all: typical
 
-build: netlist rtl cosim
+build: netlist rtl cosim layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) $*.sch >/dev/null
 	@test -s $@
+
+# the drawn front-end core, always redrawn from an empty folder
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/frontend.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 rtl: $(BUILD)/rtl/sequencer.spice
 
@@ -44,6 +53,19 @@ corners: build
 # the +90 mV level at the harness's trtol and at a quarter of it, at tt and ff_hot
 convergence: build
 	WINTONE_CONVERGENCE=1 signoff sim signoff/wintone.toml transfer --corner tt,ff_hot --out build/convergence
+
+# each block's shortest bench at the crossings of benches/crossed.toml, by hand (doc/corners.rst).
+# The model bench starts two ngspice runs of its own, so it runs one corner at a time.
+CROSSED := ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
+CROSSED_SIM := signoff sim benches/crossed.toml
+
+crossed: build
+	@status=0; \
+	$(CROSSED_SIM) reference noise supply logic sequencer_cycles --corner $(CROSSED) -j 2 --out build/crossed/short || status=1; \
+	$(CROSSED_SIM) model --corner $(CROSSED) -j 1 --out build/crossed/model || status=1; \
+	$(CROSSED_SIM) sleep --corner ff_cold,ff_hot_rc_high -j 2 --out build/crossed/sleep || status=1; \
+	$(CROSSED_SIM) pfd --corner $(CROSSED) -j 2 --out build/crossed/pfd || status=1; \
+	exit $$status
 
 test: build
 	PYTHONPATH=python python3 -m pytest -q tests
