@@ -28,9 +28,29 @@ xfrontend VDDF 0 INP INM VBN VBP VBT VGRST VGRST_B IOP IOM
 + A_M0 A_M1 A_M2 A_M3 A_M4 A_M5 A_M6 B_M0 B_M1 B_M2 B_M3 B_M4 B_M5 B_M6
 + VREFP VREFP VREFM VREFM VREFP VREFP VREFM VREFM frontend
 
-* test currents for the gate-node resistance, zero until the last ac run
+* test currents for the gate-node resistance, zero except in the 1 mHz runs
 itest_np 0 xfrontend.GNP dc 0 ac 0
 itest_pp 0 xfrontend.GPP dc 0 ac 0
+itest_nm 0 xfrontend.GNM dc 0 ac 0
+itest_pm 0 xfrontend.GPM dc 0 ac 0
+
+* Junction noise is silent in ngspice, so each gate node gets an estimate: a resistor of the
+* node's simulated resistance to its bias, set before the noise run, carries 4kT/R in a loop of
+* its own, and a unity current-controlled source injects that current into the node. The loop
+* carries no signal, so the operating point and the ac runs do not see it. The estimate takes the
+* whole conductance, so the pseudoresistor channel, which .noise also holds, is counted twice.
+vjunction_np JNP 0 0
+rjunction_np JNP 0 1e15
+fjunction_np 0 xfrontend.GNP vjunction_np 1
+vjunction_pp JPP 0 0
+rjunction_pp JPP 0 1e15
+fjunction_pp 0 xfrontend.GPP vjunction_pp 1
+vjunction_nm JNM 0 0
+rjunction_nm JNM 0 1e15
+fjunction_nm 0 xfrontend.GNM vjunction_nm 1
+vjunction_pm JPM 0 0
+rjunction_pm JPM 0 1e15
+fjunction_pm 0 xfrontend.GPM vjunction_pm 1
 
 * both rings fed from the Gm outputs, each behind a sense source, held in reset for the
 * front-end figure so that the Gm sees the dummy load at the running voltage. Each reset is a
@@ -49,6 +69,11 @@ xring_m VDDF 0 CTLM RSTM PHM0 PHM1 PHM2 PHM3 PHM4 PHM5 PHM6 SLEEP ring
 * gate nodes near their bias let it converge at every corner; the bias check below still judges it.
 vsleep SLEEP 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 .nodeset v(xfrontend.GNP)=0.62 v(xfrontend.GNM)=0.62 v(xfrontend.GPP)=0.54 v(xfrontend.GPM)=0.54
+* The ss_cold operating point failed again once the gate nodes took thick-oxide devices, and the
+* held rings were the nodes that did not converge. A first guess of their stage nodes, alternating
+* from the reset stage, lets it converge directly at every corner.
+.nodeset v(xring_p.R1)=0 v(xring_p.R2)=0.7 v(xring_p.R3)=0 v(xring_p.R4)=0.7 v(xring_p.R5)=0 v(xring_p.R6)=0.7
+.nodeset v(xring_m.R1)=0 v(xring_m.R2)=0.7 v(xring_m.R3)=0 v(xring_m.R4)=0.7 v(xring_m.R5)=0 v(xring_m.R6)=0.7
 
 * ring P hold elements for the ring estimate, open until the estimate engages them: rthJ ties
 * the input of stage J to its output, rloJ and rhiJ hold the node after stage J low or at the
@@ -161,8 +186,43 @@ let gm_m = 1e6 * abs(i(vsense_m)) / abs(v(xfrontend.GPM))
 echo "gm_p_us = $&gm_p"
 echo "gm_m_us = $&gm_m"
 
+* resistance from each gate node to its bias, read at 1 mHz where the node capacitance is negligible
+alter @vdiff[acmag] = 0
+alter @itest_np[acmag] = 1
+ac lin 1 1m 1m
+let r_node = abs(v(xfrontend.GNP) - v(VBN))
+alter rjunction_np = $&r_node
+let r_gohm = 1e-9 * r_node
+set r_np = "$&r_gohm"
+alter @itest_np[acmag] = 0
+alter @itest_pp[acmag] = 1
+ac lin 1 1m 1m
+let r_node = abs(v(xfrontend.GPP) - v(VBP))
+alter rjunction_pp = $&r_node
+let r_gohm = 1e-9 * r_node
+set r_pp = "$&r_gohm"
+alter @itest_pp[acmag] = 0
+alter @itest_nm[acmag] = 1
+ac lin 1 1m 1m
+let r_node = abs(v(xfrontend.GNM) - v(VBN))
+alter rjunction_nm = $&r_node
+let r_gohm = 1e-9 * r_node
+set r_nm = "$&r_gohm"
+alter @itest_nm[acmag] = 0
+alter @itest_pm[acmag] = 1
+ac lin 1 1m 1m
+let r_node = abs(v(xfrontend.GPM) - v(VBP))
+alter rjunction_pm = $&r_node
+let r_gohm = 1e-9 * r_node
+set r_pm = "$&r_gohm"
+alter @itest_pm[acmag] = 0
+echo "gate_resistance_n_gohm = $r_np"
+echo "gate_resistance_p_gohm = $r_pp"
+echo "gate_resistance_nm_gohm = $r_nm"
+echo "gate_resistance_pm_gohm = $r_pm"
+alter @vdiff[acmag] = 1
+
 noise v(IOP, IOM) vdiff dec 40 100 10k 1
-setplot noise2
 
 * every ring device is budgeted as ring noise, so its share comes out of the front-end figure
 let ring_out = 0 * onoise_total
@@ -342,24 +402,20 @@ echo "input_noise_uvrms = $&frontend"
 echo "input_noise_with_held_rings_uvrms = $&with_rings"
 
 * pseudoresistor share, which must not read zero at 105 C
-let pseudo_out = onoise_total.m.xfrontend.xmrnp_a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xfrontend.xmrnp_b.msky130_fd_pr__nfet_01v8^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpp_a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xfrontend.xmrpp_b.msky130_fd_pr__nfet_01v8^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrnm_a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xfrontend.xmrnm_b.msky130_fd_pr__nfet_01v8^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpm_a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xfrontend.xmrpm_b.msky130_fd_pr__nfet_01v8^2
+let pseudo_out = onoise_total.m.xfrontend.xmrnp_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrnp_b.msky130_fd_pr__nfet_g5v0d10v5^2
+let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpp_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrpp_b.msky130_fd_pr__nfet_g5v0d10v5^2
+let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrnm_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrnm_b.msky130_fd_pr__nfet_g5v0d10v5^2
+let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpm_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrpm_b.msky130_fd_pr__nfet_g5v0d10v5^2
 let pseudo = with_rings * sqrt(pseudo_out) / onoise_total
 echo "pseudoresistor_noise_uvrms = $&pseudo"
 
-* resistance from each side-P gate node to its bias, read at 1 mHz where the node capacitance is negligible
-alter @vdiff[acmag] = 0
-alter @itest_np[acmag] = 1
-ac lin 1 1m 1m
-let r_n = 1e-9 * abs(v(xfrontend.GNP) - v(VBN))
-echo "gate_resistance_n_gohm = $&r_n"
-alter @itest_np[acmag] = 0
-alter @itest_pp[acmag] = 1
-ac lin 1 1m 1m
-let r_p = 1e-9 * abs(v(xfrontend.GPP) - v(VBP))
-echo "gate_resistance_p_gohm = $&r_p"
+* 4kTG estimate of the gate-node junctions from the simulated conductance, already inside the
+* two figures above
+let junction_out = onoise_total_rjunction_np^2 + onoise_total_rjunction_pp^2
+let junction_out = junction_out + onoise_total_rjunction_nm^2 + onoise_total_rjunction_pm^2
+let junction = with_rings * sqrt(junction_out) / onoise_total
+echo "gate_node_noise_uvrms = $&junction"
+
 * A running ring has no small-signal operating point and ngspice has no periodic noise analysis,
 * so the ring figure is an estimate from .noise at frozen states that the running ring passes
 * through. Both rings first run for 26 us to give the running supply voltage of ring P. Ring M is
@@ -372,8 +428,6 @@ echo "gate_resistance_p_gohm = $&r_p"
 * The stage ahead of the threshold stage drives against the unity-gain source. In the states with
 * the next node low its pMOS charges from the ring supply with full gate drive, so the frozen ring
 * draws more than the running current there and the estimate reads high.
-alter @vdiff[acmag] = 1
-alter @itest_pp[acmag] = 0
 tran 2n 26u 0 5n
 meas tran running_p avg v(IOP) from=8u to=20u
 meas tran ring_period trig v(PHP0) val=0.9 rise=4 targ v(PHP0) val=0.9 rise=9
