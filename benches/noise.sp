@@ -37,8 +37,8 @@ itest_pm 0 xfrontend.GPM dc 0 ac 0
 * Junction noise is silent in ngspice, so each gate node gets an estimate: a resistor of the
 * node's simulated resistance to its bias, set before the noise run, carries 4kT/R in a loop of
 * its own, and a unity current-controlled source injects that current into the node. The loop
-* carries no signal, so the operating point and the ac runs do not see it. The estimate takes the
-* whole conductance, so the pseudoresistor channel, which .noise also holds, is counted twice.
+* carries no current outside the noise run. The estimate takes the whole conductance, so the
+* pseudoresistor channel, which .noise also holds, is counted twice.
 vjunction_np JNP 0 0
 rjunction_np JNP 0 1e15
 fjunction_np 0 xfrontend.GNP vjunction_np 1
@@ -69,9 +69,9 @@ xring_m VDDF 0 CTLM RSTM PHM0 PHM1 PHM2 PHM3 PHM4 PHM5 PHM6 SLEEP ring
 * gate nodes near their bias let it converge at every corner; the bias check below still judges it.
 vsleep SLEEP 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 .nodeset v(xfrontend.GNP)=0.62 v(xfrontend.GNM)=0.62 v(xfrontend.GPP)=0.54 v(xfrontend.GPM)=0.54
-* The ss_cold operating point failed again once the gate nodes took thick-oxide devices, and the
-* held rings were the nodes that did not converge. A first guess of their stage nodes, alternating
-* from the reset stage, lets it converge directly at every corner.
+* The ss_cold operating point failed again after the thick-oxide gate-node devices and the
+* estimate loops below were added, and the held rings were the nodes that did not converge. A first
+* guess of their stage nodes, alternating from the reset stage, lets it converge at every corner.
 .nodeset v(xring_p.R1)=0 v(xring_p.R2)=0.7 v(xring_p.R3)=0 v(xring_p.R4)=0.7 v(xring_p.R5)=0 v(xring_p.R6)=0.7
 .nodeset v(xring_m.R1)=0 v(xring_m.R2)=0.7 v(xring_m.R3)=0 v(xring_m.R4)=0.7 v(xring_m.R5)=0 v(xring_m.R6)=0.7
 

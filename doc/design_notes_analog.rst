@@ -59,7 +59,8 @@ of 30 GOhm (R Cin^2 of 4e-14 Ohm F^2) is therefore not met. Note that the BSIM4 
 carry no noise in ngspice, so the .noise run reports only 2.1 uVrms from the pseudoresistor
 channels at ff_hot. The hand estimate for 10 GOhm and 1.2 pF, weighted by the pMOS share of gm
 on two sides, is about 22 uVrms, which gives about 26 uVrms together with the Gm. Run:
-``signoff sim`` noise at each corner.
+``signoff sim`` noise at each corner. The devices on the gate nodes have since changed, see
+the thick-oxide pseudoresistors below.
 
 Boost switch in the replica source
 ----------------------------------
@@ -213,3 +214,140 @@ its count as multiplier, so the currents are unchanged and the reference has 67 
 instead of 164. The units of the normal branches, which the frontend input devices and tail
 copy, stay separate instances. Start-up is 9.5 us at ss_cold, 8.0 us at tt and 8.0 us at
 ff_hot, as before. Run: ``signoff sim`` reference at each corner.
+
+Gate-node noise estimate
+------------------------
+
+Junction noise is silent in ngspice, so the noise testbench estimates it from the simulated
+conductance. The resistance R of each of the four gate nodes to its bias is read at 1 mHz, and
+a resistor of that value in a loop of its own drives a unity current-controlled source into the
+node. Its 4kT/R therefore reaches the output through the node capacitance, Cin and the node's
+share of gm like any device noise, and .noise integrates it from 100 Hz to 10 kHz. The testbench
+prints the result as gate_node_noise_uvrms, and input_noise_uvrms includes it. The estimate
+takes the whole conductance, so the pseudoresistor channel, which .noise also holds, is counted
+twice. The channel figure of .noise is far below 4kT times the channel conductance, which is
+why the estimate is taken from the conductance and not from the device noise. On the netlist
+before the change below the estimate was 22.9 uVrms at ff_hot, and input_noise_uvrms read
+27.9 uVrms instead of 15.8 uVrms. Run: the noise testbench's deck on that netlist at ff_hot.
+
+Thick-oxide pseudoresistors and reset switches
+----------------------------------------------
+
+The 10 GOhm at ff_hot was taken apart on one gate node (pseudoresistor pair, reset switch,
+1.7 pF) at ff, 105 C. Without any junction on the node the pair gives 37.5 GOhm, and each
+nfet_01v8 drain on the node adds about 28 GOhm in parallel, two thirds of its conductance through the
+sidewall. A drain shared between the pseudoresistor and the reset switch still leaves
+18.9 GOhm, because the pair's own channel and its midpoint junctions are hardly better.
+
+A reverse-biased well was not used. A reverse-biased junction still carries shot noise of
+2qIs, half of its zero-bias 4kTG, and its leakage current would pull the node off its bias
+through the pseudoresistor.
+
+The pseudoresistor pair and the reset switch of every gate node are now nfet_g5v0d10v5 in the
+isolated well, with their bodies at the bias. The thick-oxide device has junction saturation
+currents about 7 times (area) and 10 times (sidewall) lower than nfet_01v8 and a threshold
+near 0.79 V, so its channel leaks far less at 105 C. The reset switch (W = 0.42 um,
+L = 0.5 um) shares its drain with the pseudoresistor, so each node carries one minimum drain
+diffusion with gate edges on two sides. The pair keeps L = 15 um. At ff_hot the node then
+reads 58 GOhm, R Cin^2 of 8.9e-14 Ohm F^2.
+
+.. list-table:: Gate nodes with the Gm of the next section, ``signoff sim signoff/wintone.toml noise --corner CORNER``
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - gate-node resistance, before (GOhm)
+     - 499
+     - 394
+     - 10.1
+   * - gate-node resistance (GOhm)
+     - 406
+     - 423
+     - 58 (n), 60 (p)
+   * - 4kTG estimate, four gate nodes (uVrms)
+     - 2.1
+     - 2.7
+     - 9.6
+   * - input_noise_uvrms, estimate included (uVrms)
+     - 11.9
+     - 13.2
+     - 17.3
+   * - largest gate-node offset from its bias (mV)
+     - 0.0012
+     - 0.0028
+     - 0.0006
+
+At ss_cold and tt the figure is set by the 1e-12 S that ngspice places across each junction.
+The estimate stays within the 12 uVrms that the budget gives the pseudoresistors at 105 C.
+
+The thick-oxide switch is weaker. At ss_cold its gate drive is about 0.96 V against a threshold
+near 0.9 V, and it conducts about 86 kOhm, which gives a time constant near 0.2 us on a gate
+node, far inside the 12 us of the VG reset. In the reference testbench each line now charges
+its gate nodes through that resistance, and start-up at ss_cold rose from 9.5 us to 9.98 us
+(9.62 us with a 4 um switch). A wider switch widens the shared drain, so it costs resistance:
+W = 0.84 um gives 35 GOhm at ff_hot. The kit gives a fully-on nfet_g5v0d10v5 negative thermal
+noise, which does not matter here because the switch is off in every noise run.
+
+The new devices moved the noise testbench's operating point at ss_cold, which failed into a
+transient operating point with a gate node 42 mV off its bias. The nodes that did not converge
+were those of the held rings, not the gate nodes. A first guess of the ring stage nodes lets
+the operating point converge directly at every corner.
+
+Loop gain with the recentring units
+-----------------------------------
+
+The four recentring units on each gate node lowered the loop gain below its 0.6 bound at
+ss_cold. The ring was also at 0.98 MHz at ff_hot, too close to fs/2.
+
+A third In unit on each side was tried first. It adds gm and lowers I0 at no supply cost, and
+gave a loop gain of 0.767 and a ring at 0.85 MHz at ff_hot. At ss_cold, though, I0 fell by 26 %
+to 0.61 uA, and the model testbench's ring run at 0.9 I0 did not reach its eighth edge within
+its 20 us, so the change was dropped.
+
+Each side now has 16 input pMOS units instead of 8, which raises their gm/Id at the same
+current (pMOS gm 13.9 to 16.3 uS per side at ss_cold, from the operating point) for about 70 fF more
+on each p gate. The tail has 15 units instead of 16, which saves about 0.16 uA at tt and lowers
+I0 by about 8 %, so the ring falls below 0.95 MHz at ff_hot. The lower I0 also raises Kf
+slightly. The units stay copies of the replica unit, and the lower Vsg of the wider pair
+leaves the tail more headroom (tail at 1.07 V at tt against 1.14 V).
+
+.. list-table:: Model testbench, ``signoff sim signoff/wintone.toml model --corner CORNER --samples 0``
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - loop gain before the recentring units
+     - 0.620
+     - 0.663
+     - 0.685
+   * - loop gain with the recentring units, 8 pMOS and 16 tail units
+     - 0.577
+     - 0.618
+     - 0.640
+   * - loop gain, 16 pMOS and 15 tail units
+     - 0.638
+     - 0.684
+     - 0.696
+   * - ring frequency with the recentring units, before (MHz)
+     - 0.492
+     - 0.724
+     - 0.977
+   * - ring frequency, 16 pMOS and 15 tail units (MHz)
+     - 0.456
+     - 0.674
+     - 0.910
+   * - I0 (uA)
+     - 0.758
+     - 0.893
+     - 0.996
+   * - Gdac (nA)
+     - 344
+     - 304
+     - 253
+
+The margin to 0.6 at ss_cold is small. The extracted core will add gate-node capacitance, and
+each further percent of it costs about a percent of loop gain.
