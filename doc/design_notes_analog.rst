@@ -290,6 +290,10 @@ its gate nodes through that resistance, and start-up at ss_cold rose from 9.5 us
 W = 0.84 um gives 35 GOhm at ff_hot. The kit gives a fully-on nfet_g5v0d10v5 negative thermal
 noise, which does not matter here because the switch is off in every noise run.
 
+When VGRST falls the thick-oxide switch moves a 2 pF node by 0.21 mV at tt, against 0.15 mV for
+the nfet_01v8 switch (one-node transient), so the gate_kick row should move by about 0.05 mV.
+The wake testbench, which makes that row, was not run.
+
 The new devices moved the noise testbench's operating point at ss_cold, which failed into a
 transient operating point with a gate node 42 mV off its bias. The nodes that did not converge
 were those of the held rings, not the gate nodes. A first guess of the ring stage nodes lets
