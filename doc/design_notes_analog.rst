@@ -285,8 +285,8 @@ The estimate stays within the 12 uVrms that the budget gives the pseudoresistors
 The thick-oxide switch is weaker. At ss_cold its gate drive is about 0.96 V against a threshold
 near 0.9 V, and it conducts about 86 kOhm, which gives a time constant near 0.2 us on a gate
 node, far inside the 12 us of the VG reset. In the reference testbench each line now charges
-its gate nodes through that resistance, and start-up at ss_cold rose from 9.5 us to 9.98 us
-(9.62 us with a 4 um switch). A wider switch widens the shared drain, so it costs resistance:
+its gate nodes through that resistance, and start-up at ss_cold rose from 9.60 us to 9.98 us,
+against 10 us (9.62 us with a 4 um switch, 9.59 us with the nfet_01v8 switch and the Gm below). A wider switch widens the shared drain, so it costs resistance:
 W = 0.84 um gives 35 GOhm at ff_hot. The kit gives a fully-on nfet_g5v0d10v5 negative thermal
 noise, which does not matter here because the switch is off in every noise run.
 
