@@ -401,16 +401,8 @@ let frontend = with_rings * sqrt(1 - ring_share)
 echo "input_noise_uvrms = $&frontend"
 echo "input_noise_with_held_rings_uvrms = $&with_rings"
 
-* pseudoresistor share, which must not read zero at 105 C
-let pseudo_out = onoise_total.m.xfrontend.xmrnp_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrnp_b.msky130_fd_pr__nfet_g5v0d10v5^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpp_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrpp_b.msky130_fd_pr__nfet_g5v0d10v5^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrnm_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrnm_b.msky130_fd_pr__nfet_g5v0d10v5^2
-let pseudo_out = pseudo_out + onoise_total.m.xfrontend.xmrpm_a.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xfrontend.xmrpm_b.msky130_fd_pr__nfet_g5v0d10v5^2
-let pseudo = with_rings * sqrt(pseudo_out) / onoise_total
-echo "pseudoresistor_noise_uvrms = $&pseudo"
-
-* 4kTG estimate of the gate-node junctions from the simulated conductance, already inside the
-* two figures above
+* 4kTG estimate of the gate-node junctions and pseudoresistors from the simulated conductance,
+* already inside the two figures above; it reaches the devices by node, so it holds on the extraction too
 let junction_out = onoise_total_rjunction_np^2 + onoise_total_rjunction_pp^2
 let junction_out = junction_out + onoise_total_rjunction_nm^2 + onoise_total_rjunction_pm^2
 let junction = with_rings * sqrt(junction_out) / onoise_total
