@@ -41,9 +41,11 @@ First review
      - Cin and DAC cells of different sizes let the MIM edge term move Cin/Cdac by about 3% between the
        capacitor corners.
      - One unit cell for Cin and DAC, 36 and 14 units per gate node, VREFP - VREFM of 0.45 V.
-     - The frontend uses 200 identical 4 um by 4 um units and the transfer bench takes s_nom from the
-       drawn units. The transfer rows at ss_cold and ff_hot on the extracted core, and the check that
-       every MIM of the core has one size, come with the layout.
+     - The frontend uses 216 identical 4 um by 4 um units (with the recentring units) and the
+       transfer bench takes s_nom from the drawn units. The model bench's block_slope row (an input
+       step against one slice's DAC step, with mismatch samples) shows the ratio at every corner. LVS
+       of the drawn core compares every MIM's size. The transfer rows at ss_cold and ff_hot are not
+       run (whole-channel runs are not in CI).
    * - R4
      - high
      - After power-down each bias line must slew two gate nodes of about 2 pF by up to 1 V, which takes
@@ -80,8 +82,9 @@ First review
        dead channel.
      - The wake bench measures both ring frequencies after VALID and fails when either ring is below
        100 kHz.
-     - wake bench. The planted reference start-up fault that must fail it comes with the faults, which
-       are not built yet.
+     - wake bench. The planted fault that leaves the reference's start-up device off its core
+       ([[fault]] in signoff/wintone.toml) is aimed at the reference bench, which reads a core that
+       ends below 0.2 V on VBN as never started; the wake bench is not run in CI.
    * - R9
      - medium
      - Halving the Gm input width moves the loop gain too little for a planted fault to fail at every
@@ -203,15 +206,20 @@ faults that the drain-driven rings and the simulation rules create (L8 to L12).
      - medium
      - At ff_hot the gate-node resistance falls to about 10 GOhm and its noise, about 22 uVrms, is
        missing from .noise because junction noise is silent in ngspice.
-     - Not fixed yet: listed in signoff/pending as pseudoresistor_floor.
-     - noise bench at ff_hot, and the core_noise row once the core is drawn.
+     - Thick-oxide pseudoresistors and reset switches that share one minimum drain on each gate node
+       raise the node to about 58 GOhm at ff_hot (R Cin^2 of 8.9e-14). The noise bench adds a 4kTG
+       estimate from each node's simulated resistance (9.6 uVrms at ff_hot against the 12 uVrms
+       budget) to input_noise_uvrms.
+     - noise bench at every corner (gate_node_noise_uvrms), and core_noise on the drawn core.
    * - L7
      - medium
      - A tone present when the VG reset opens is stored as zero, and the servo restarting from
        mid-scale misses the wake-up time of an offset part.
      - Recentring capacitor DAC stepped by the servo, and the trim code kept on VDD through
        power-down.
-     - Not built yet: recentring_dac, servo and servo_restart in signoff/pending.
+     - The recentring capacitor DAC is built in the frontend (four units per gate node, +/-2 codes
+       in one-code steps, held at mid-code in the top level); the servo that steps it, and
+       servo_restart, are in signoff/pending.
    * - L8
      - high
      - A convergence tolerance of 0.05 code at +45 mV is 2.8% of the level, where the slope row allows
@@ -222,7 +230,8 @@ faults that the drain-driven rings and the simulation rules create (L8 to L12).
        and the peak phase of every level. The study has not been run to its end yet
        (convergence_study in signoff/pending). The pfd bench (row pfd_function) checks the
        detectors' sampled states against an ideal PFD through the edges of two running rings at the
-       whole-channel settings; it fails at tt (pfd_function in signoff/pending).
+       whole-channel settings. At trtol 1 about half of its states were wrong, so the harness now
+       runs at trtol 0.25, where the bench finds none wrong.
    * - L9
      - high
      - A drain-driven ring at constant current swings less when hot and at ff, so its frequency and
