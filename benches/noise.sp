@@ -72,8 +72,8 @@ vsleep SLEEP 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 * The ss_cold operating point failed again after the thick-oxide gate-node devices and the
 * estimate loops below were added, and the held rings were the nodes that did not converge. A first
 * guess of their stage nodes, alternating from the reset stage, lets it converge at every corner.
-.nodeset v(xring_p.R1)=0 v(xring_p.R2)=0.7 v(xring_p.R3)=0 v(xring_p.R4)=0.7 v(xring_p.R5)=0 v(xring_p.R6)=0.7
-.nodeset v(xring_m.R1)=0 v(xring_m.R2)=0.7 v(xring_m.R3)=0 v(xring_m.R4)=0.7 v(xring_m.R5)=0 v(xring_m.R6)=0.7
+.nodeset v(xring_p.R0)=0.7 v(xring_p.R1)=0 v(xring_p.R2)=0.7 v(xring_p.R3)=0 v(xring_p.R4)=0.7 v(xring_p.R5)=0 v(xring_p.R6)=0.7
+.nodeset v(xring_m.R0)=0.7 v(xring_m.R1)=0 v(xring_m.R2)=0.7 v(xring_m.R3)=0 v(xring_m.R4)=0.7 v(xring_m.R5)=0 v(xring_m.R6)=0.7
 
 * ring P hold elements for the ring estimate, open until the estimate engages them: rthJ ties
 * the input of stage J to its output, rloJ and rhiJ hold the node after stage J low or at the
