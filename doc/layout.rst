@@ -2,11 +2,12 @@ Front-end core layout
 =====================
 
 The front-end core (cell ``frontend``) is drawn in Magic by ``layout/frontend.tcl``. The script
-places every device from the kit's own generators (``magic::gencell_makecell`` on the
-``sky130::`` device procedures), draws the wells, taps and wiring itself and labels every port on
+places the Gm transistors and the MIM units from the kit's own generators
+(``magic::gencell_makecell`` on the ``sky130::`` device procedures), draws the thick-oxide
+pseudoresistors and reset switches, the wells, taps and wiring itself and labels every port on
 metal in the top cell. ``make layout`` runs it headless from an empty ``build/layout`` and writes
-``frontend.gds`` and ``frontend.mag`` there. The core measures 205.0 um by 98.7 um
-(20,234 um\ :sup:`2`).
+``frontend.gds`` and ``frontend.mag`` there. The core measures 194.8 um by 109.6 um
+(21,350 um\ :sup:`2`).
 
 .. image:: layout.png
    :width: 100%
@@ -15,7 +16,7 @@ Floorplan
 ---------
 
 The capacitor array fills the lower part of the core. Above it run the met3 buses of the four
-gate nodes, and above those the transistors sit in three rows.
+gate nodes with VSS lines between them, and above those the transistors sit in three rows.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +26,52 @@ gate nodes, and above those the transistors sit in three rows.
    * - capacitor array
      - 216 active cap_mim_m3_1 units (W = L = 4 um) in 9 rows of 24, inside a ring of 70 dummies
    * - gate buses
-     - GNP, GNM, GPP, GPM on met3, with the VBN and VBP buses between them and the transistors
+     - GNP, GNM, GPP, GPM on met3 with a VSS line between each two, and the VBN and VBP buses
+       between them and the transistors
    * - core row
      - the n-gate pseudoresistors and reset switches in a deep n-well on the left, the Gm nMOS
        (P M M P) and MDUMMY in the middle, the p-gate pseudoresistors and switches in a second deep
        n-well on the right
    * - input row
-     - 16 pfet_01v8_lvt (W = 1 um, L = 4 um) in their own n-well on TAIL, ordered P M M P four times
+     - 32 pfet_01v8_lvt (W = 1 um, L = 4 um) in their own n-well on TAIL, ordered P M M P eight
+       times, with the GPP and GPM buses and a VSS line between them below the row
    * - tail row
-     - 16 pfet_01v8 (W = 2 um, L = 4 um) in an n-well on VDD
+     - 15 pfet_01v8 (W = 2 um, L = 4 um) in an n-well on VDD
 
 The pseudoresistor and switch sizes and the number of back-to-back pairs in each gate node's chain
 are variables at the top of the script (``pseudo_w``, ``pseudo_l``, ``pseudo_pairs``,
 ``switch_w``, ``switch_l``). The deep n-well blocks grow with them, and the array and Gm rows
 stay as they are.
+
+Pseudoresistors and reset switches
+----------------------------------
+
+The pseudoresistors and reset switches are nfet_g5v0d10v5 (thick oxide). They are drawn by the
+script itself rather than by the kit's generator, so that devices can share diffusion. Each deep
+n-well block holds one straight diffusion strip, 0.42 um wide, with the chains of both sides
+mirrored about a shared bias contact in the middle:
+
+.. code-block:: text
+
+   bias | B | R | A | G | S | bias | S | G | A | R | B | bias
+          P side                        M side
+
+Here S is the reset switch (L = 0.5 um, gate VGRST), A and B are the pseudoresistor pair
+(L = 15 um each, gates on R), G is the gate node and bias is VBN or VBP. The switch and
+pseudoresistor A of a gate node share one drain diffusion, whose contact sits at the minimum
+licon to gate spacing of 0.055 um (licon.11). The gate node's diffusion is thus 0.28 um by
+0.42 um (0.118 um\ :sup:`2`), which Magic's extraction splits evenly between the two devices.
+
+The gates of A and B are joined by a poly bridge above the R contact and tied to it on local
+interconnect, so R needs no metal. The two switch gates are bridged above the middle contact and
+taken up to the VGRST bus on met2. The gate node contact drops on met2 straight to its bus below
+the block, and the middle bias contact drops to the VBN or VBP bus.
+
+The thick-oxide marker (HVI) covers the strip and its poly and stops at least 0.2 um short of the
+p-tap ring (hvdifftap.23 asks for 0.18 um). It is written as the ``MASKHINTS_HVI`` property of a
+subcell that holds the strip (``frontend_thick_n`` and ``frontend_thick_p``). Magic 8.3.629 writes
+only the first rectangle of a cell's mask hint, so each block has its own subcell. The p-tap ring
+and the n-well ring stay outside the marker as 1.8 V taps.
 
 Capacitor array
 ---------------
@@ -119,12 +152,12 @@ so LVS drops them as shorted devices.
 Wells and taps
 --------------
 
-Each pseudoresistor block is an isolated p-well in a deep n-well. A p-tap ring on the block's bias
-(VBN or VBP) surrounds the devices, and an n-well ring 2 um wide with an n-tap ring on VDD
-encloses the deep n-well by 0.5 um outside and 1.5 um inside. The pMOS input row has its own
-n-well, tapped to TAIL along its top edge, and the tail row an n-well on VDD. The Gm nMOS and
-MDUMMY sit in the substrate, tapped to VSS along the top of the row, and only VSS taps the
-substrate.
+Each pseudoresistor block is an isolated p-well in a deep n-well, which sets the thick-oxide
+devices' body at VBN (n gates) or VBP (p gates). A p-tap ring on the block's bias surrounds the
+strip, and an n-well ring 2 um wide with an n-tap ring on VDD encloses the deep n-well by 0.5 um
+outside and 1.5 um inside. The pMOS input row has its own n-well, tapped to TAIL along its top
+edge, and the tail row an n-well on VDD. The Gm nMOS and MDUMMY sit in the substrate, tapped to
+VSS along the top of the row, and only VSS taps the substrate.
 
 Wiring
 ------
@@ -139,17 +172,29 @@ Wiring
    * - met2
      - vertical drops from each terminal to its bus, and the array's bottom-plate tracks
    * - met3
-     - horizontal buses of every row, the INP and INM buses
+     - horizontal buses of every row, the VSS lines between the gate buses, the INP and INM buses
    * - met4
-     - top plates, the dummy ring, trunks between rows (GPP, GPM, IOP, IOM, TAIL) and VDD to the
-       deep n-well rings
+     - top plates, the dummy ring, trunks between rows (GPP, GPM, IOP, IOM, TAIL), VDD to the
+       deep n-well rings and two VSS trunks
    * - met5
      - gate node straps over the array columns
 
 The gate nodes run on met5 straps over their own units and on met3 buses between the array and the
-transistors. The VBN and VBP buses lie between the gate buses and the core row, which keeps the
-reset clock and the Gm outputs one bus away from the gate nodes. No DAC line runs on a layer
-above the bottom plates.
+transistors. The four gate buses are 0.3 um wide on a 1.8 um pitch, and a VSS line 0.6 um wide
+runs between each two of them. Below the input row, the GPP and GPM buses have a VSS line between
+them as well. Two met4 trunks tie the VSS lines to the VSS bus above the core row and to the dummy
+ring. The VBN and VBP buses lie between the gate buses and the core row, which keeps the reset
+clock and the Gm outputs one bus away from the gate nodes. No DAC line runs on a layer above the
+bottom plates.
+
+Every generated transistor of 1 um or longer has a gate contact on the bus side only, because the
+kit's second poly head would add field capacitance to the gate node. MDUMMY keeps both contacts.
+
+Every fF on a gate node that is not a Cin, DAC or recentring unit lowers the loop gain, so the
+wiring of the gate nodes is kept short and thin. The VSS lines cost some capacitance to VSS in
+exchange for the coupling between the gate buses. The remaining coupling of about 11 fF between
+GNP and GPP, GPP and GNM, and GNM and GPM lies in the array itself, whose columns of these pairs
+are neighbours. Gate nodes whose columns never touch couple by less than 4 fF.
 
 Ports
 -----
@@ -183,41 +228,74 @@ Verification
    * - DRC (KLayout deck and Magic full rules)
      - no violation
    * - LVS
-     - 265 devices and 47 ports match
+     - 280 devices and 47 ports match
    * - extracted wiring capacitance, whole core
-     - 2326 fF
-   * - extracted wiring capacitance on GNP, GPP, GNM, GPM
-     - 189, 222, 198, 208 fF
-   * - of which to the node's own bottom-plate nets
-     - 115, 117, 117, 117 fF
+     - 2366 fF
    * - gate node capacitance at tt, 10 kHz (GNP, GPP, GNM, GPM)
-     - 2140, 2139, 2149, 2126 fF
+     - 2133, 2185, 2140, 2180 fF
    * - planted fault (frontend_dac_unit)
      - caught by LVS
    * - core_noise (limit 30 uVrms) at tt, ss_cold, ff_hot
-     - 14.86, 16.73, 16.53 uVrms, but no run is accepted (see below)
+     - 13.53, 12.22, 17.26 uVrms
 
-DRC, LVS, the wiring figure and the fault come from ``signoff run signoff/frontend.toml -j 2``,
-which ends in SIGNOFF OPEN with only the spec group open. The split of each gate node's wiring
-comes from the coupling capacitors of its netlist (``build/signoff/frontend/netlists/frontend.spice``). About 2.1 fF of fringe between the plates of
-each unit lies outside the MIM model, and it is alike on Cin, DAC and recentring units, so it adds
-to every unit and leaves their ratio as drawn. The kit's MIM model gives 34.4 fF for one unit at
-typical (2 fF/um\ :sup:`2` on 4.15 um by 4.15 um), 1860 fF for the 54 units of a gate node.
+.. list-table:: Extracted wiring capacitance of each gate node (fF)
+   :header-rows: 1
 
-The gate node capacitance was read from the tt deck that ``signoff sim signoff/frontend.toml
-core_noise --corner tt`` writes, with an AC current of 1 A into each gate node in turn, the input
-source at zero and the capacitance taken from the imaginary part of the node's admittance at
-10 kHz. It includes the Gm gate capacitance with its Miller part into the ring load.
+   * - to
+     - GNP
+     - GPP
+     - GNM
+     - GPM
+   * - the node's own bottom-plate nets
+     - 114.2
+     - 110.7
+     - 110.6
+     - 116.0
+   * - VSS
+     - 44.2
+     - 60.8
+     - 47.5
+     - 66.7
+   * - the other gate nodes
+     - 12.7
+     - 26.1
+     - 22.7
+     - 15.1
+   * - anything else
+     - 10.6
+     - 33.3
+     - 7.7
+     - 26.5
+   * - total
+     - 181.8
+     - 231.0
+     - 188.5
+     - 224.2
 
-The core_noise figures are the ``input_noise_uvrms`` lines of the bench logs on the extracted
-netlist. Signoff takes no value from them for two reasons in benches/noise.sp. The pseudoresistor
-share names schematic instances (``xfrontend.xmrnp_a`` and the others), which the extracted netlist
-does not hold, so ngspice reports an error at every corner. At ss_cold the operating point also
-fails (gmin and source stepping both fail), and the transient operating point leaves a gate node
-41 mV from its bias, above the bench's 1 mV check. The same bench converges on the schematic. On
-the same deck with only the schematic's transistors of the core (its MIM units removed) the
-operating point fails as well, while the extracted transistors alone converge, so the failure
-follows the makeup of the netlist and not a drawn difference.
+DRC, LVS, the wiring figure, core_noise and the fault come from ``signoff run
+signoff/frontend.toml -j 2``. The split of each gate node's wiring sums the coupling capacitors of
+its netlist (``build/signoff/frontend/netlists/frontend.spice``). A node's own bottom-plate nets
+are INP, A_P0 to B_P6 and R_P0 to R_P3 for GNP and GPP, and the M nets for GNM and GPM. Between
+gate nodes, GNP to GPP gives 11.1 fF, GPP to GNM 11.1 fF, GNM to GPM 10.6 fF and GPP to GPM
+3.8 fF, and every other pair less than 1 fF. Most of the rest on GPP and GPM is TAIL (23.6 and
+19.5 fF), from the 16 input gates of each side over their n-well. GNP carries 8.9 fF to VDD, VBN
+and VBP, since its bus lies next to the bias buses and over the n-well rings of the deep n-well
+blocks.
+
+About 2.1 fF of fringe between the plates of each unit lies outside the MIM model, and it is alike
+on Cin, DAC and recentring units, so it adds to every unit and leaves their ratio as drawn. The
+kit's MIM model gives 34.4 fF for one unit at typical (2 fF/um\ :sup:`2` on 4.15 um by 4.15 um),
+1860 fF for the 54 units of a gate node.
+
+The gate node capacitance was read from the tt deck that signoff writes for core_noise
+(``build/signoff/frontend/spec/core_noise/tt/run.sp``), with an AC current of 1 A into each gate
+node in turn, the input source at zero and the capacitance taken from the imaginary part of the
+node's admittance at 10 kHz. It includes the Gm gate capacitance with its Miller part into the
+ring load. GPP and GPM carry the gates of 16 input units each.
+
+The core_noise figures are the bench's ``input_noise_uvrms`` on the extracted netlist. Every
+corner holds its gate nodes within 0.001 mV of their bias in the operating point. At ss_cold the
+later frozen-ring runs of the bench need ngspice's transient fallback, which signoff notes.
 
 Planted fault
 -------------

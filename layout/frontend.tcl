@@ -3,7 +3,7 @@ set pseudo_w 0.42
 set pseudo_l 15
 set pseudo_pairs 1
 set switch_w 0.42
-set switch_l 0.15
+set switch_l 0.5
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -65,14 +65,17 @@ proc tap_ring {kind x1 y1 x2 y2} {
     tap_vertical $kind $x2 [expr {$y1 - 0.25}] [expr {$y2 + 0.25}]
 }
 
-# device cells from the kit's generators, which expect the default units
+# Device cells from the kit's generators, which expect the default units. A long device has its gate
+# contact on the bus side only, since the other poly head would add field capacitance to the gate.
 set device_cells [dict create]
-proc device_cell {kind w l} {
+proc device_cell {kind w l side} {
     global device_cells default_units
-    set key "$kind $w $l"
+    if {$l < 1} { set side 0 }
+    set key "$kind $w $l $side"
     if {![dict exists $device_cells $key]} {
         units {*}$default_units
-        dict set device_cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$kind w $w l $l nf 1 m 1 guard 0]
+        dict set device_cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$kind w $w l $l nf 1 m 1 \
+            guard 0 topc [expr {$side >= 0}] botc [expr {$side <= 0}]]
         units microns
     }
     return [dict get $device_cells $key]
@@ -97,7 +100,8 @@ proc place {cell x y} {
 }
 
 # A row is {y above below name}. Its buses are met3 tracks at levels 1, 2, ... above the row and
-# -1, -2, ... below it, and every transistor terminal drops to its bus on met2.
+# -1, -2, ... below it, and every transistor terminal drops to its bus on met2. An optional fifth
+# entry sets the pitch below the row.
 set bus_span [dict create]
 proc bus_touch {name net x} {
     global bus_span
@@ -111,11 +115,12 @@ proc bus_touch {name net x} {
 }
 
 proc bus_y {row level} {
-    lassign $row y above below
+    lassign $row y above below name pitch
     if {$level > 0} {
         return [expr {$y + $above + ($level - 1) * 1.2}]
     }
-    return [expr {$y - $below + ($level + 1) * 1.2}]
+    if {$pitch eq ""} { set pitch 1.2 }
+    return [expr {$y - $below + ($level + 1) * $pitch}]
 }
 
 proc drop {row level net x y} {
@@ -128,7 +133,8 @@ proc drop {row level net x y} {
 
 proc transistor {row levels kind w l x left gate right} {
     set y [lindex $row 0]
-    place [device_cell $kind $w $l] $x $y
+    set side [expr {[dict get $levels $gate] > 0 ? 1 : -1}]
+    place [device_cell $kind $w $l $side] $x $y
     set sd [expr {$l / 2.0 + 0.145}]
     set gy [expr {$w / 2.0 + ([string match p* $kind] ? 0.32 : 0.275)}]
     foreach {net sign} [list $left -1 $right 1] {
@@ -138,14 +144,13 @@ proc transistor {row levels kind w l x left gate right} {
         drop $row [dict get $levels $net] $net $xv $y
     }
 
-    set side [expr {[dict get $levels $gate] > 0 ? 1 : -1}]
     set yg [expr {$y + $side * ($gy + 0.4)}]
     set yc [expr {$y + $side * ($gy - 0.115)}]
     rect metal1 [expr {$x - 0.2}] [expr {min($yc, $yg - 0.2)}] [expr {$x + 0.2}] [expr {max($yc, $yg + 0.2)}]
     drop $row [dict get $levels $gate] $gate $x $yg
 
     # the unused gate contact of a short device is below the minimum metal area
-    centred metal1 $x [expr {$y - $side * $gy}] 0.4 0.23
+    if {$l < 1} { centred metal1 $x [expr {$y - $side * $gy}] 0.4 0.23 }
 }
 
 proc device_pitch {l} { expr {max($l + 1.8, 2.4)} }
@@ -289,10 +294,14 @@ tap psub -7.0 -5.0 $top_y
 stack -6.0 $top_y 1 4
 
 # Gate nodes: a met5 strap over each column lands on its node's met3 bus between the array and the
-# transistors. The bias buses (level -1) keep the reset clock and outputs away from GNP.
-set y_core [expr {$top_y + 11.5}]
-set core [list $y_core 3.2 2.6 core]
-set core_levels [dict create VBN -1 VBP -1 GNP -2 GNM -3 GPP -4 GPM -5 VSS 1 IOP 2 IOM 3 VGRST 4 VGRST_B 5]
+# transistors. VSS lines separate the gate buses, and the bias buses (level -1) keep the reset clock
+# and outputs away from GNP.
+# the lowest gate bus (level -8) lies 4.1 um above the dummy row, clear of its MIM (capm.11)
+set gate_pitch 1.8
+set y_core [expr {$top_y + 6.7 + 7 * $gate_pitch}]
+set core [list $y_core 3.2 2.6 core $gate_pitch]
+set core_levels [dict create VBN -1 VBP -1 GNP -2 GNM -4 GPP -6 GPM -8 VSS 1 IOP 2 IOM 3 VGRST 4 VGRST_B 5]
+set shield_levels [dict create core {-3 -5 -7} input {-2}]
 for {set c 0} {$c < $columns} {incr c} {
     set node [lindex $column_node $c]
     set x [expr {($c + 1) * $pitch_x - 0.73}]
@@ -309,47 +318,146 @@ foreach node {GNP GNM GPP GPM} {
     bus_touch core $node [expr {$columns * $pitch_x + 2.0}]
 }
 
-# pseudoresistor pairs in series from the gate node to its bias, then the reset switch
+# From the bias contact outward: the reset switch, the gate node's contact, then the pseudoresistor
+# pairs. Each item is {gate w l net} or {contact net}.
 proc chain {node bias} {
     global pseudo_w pseudo_l pseudo_pairs switch_w switch_l
-    set devices {}
-    set from G$node
+    set items [list [list gate $switch_w $switch_l VGRST] [list contact G$node]]
     for {set k 1} {$k <= $pseudo_pairs} {incr k} {
         set middle R${node}$k
         set to [expr {$k == $pseudo_pairs ? $bias : "X${node}$k"}]
-        lappend devices [list $pseudo_w $pseudo_l $from $middle $middle] [list $pseudo_w $pseudo_l $middle $middle $to]
-        set from $to
+        lappend items [list gate $pseudo_w $pseudo_l $middle] [list contact $middle] \
+            [list gate $pseudo_w $pseudo_l $middle] [list contact $to]
     }
-    lappend devices [list $switch_w $switch_l G$node VGRST $bias]
-    return $devices
+    return $items
 }
 
-proc mirrored {devices} {
-    set out {}
-    foreach device [lreverse $devices] {
-        lassign $device w l left gate right
-        lappend out [list $w $l $right $gate $left]
-    }
-    return $out
-}
+# internal units per micron, for the mask hints
+box values 0 0 1 1
+units internal
+set internal_per_um [lindex [box values] 2]
+units microns
 
-# One deep n-well for each bias: the isolated p-well is tapped by a ring on the bias, the n-well ring
-# around it sits on VDD. Returns the x of the n-well ring's tap on each side.
-proc isolated_block {x0 type bias} {
-    global core core_levels y_core
-    set devices [concat [chain ${type}P $bias] [mirrored [chain ${type}M $bias]]]
-    set levels $core_levels
-    foreach device $devices {
-        foreach net [lrange $device 2 4] {
-            if {[string match R* $net]} { dict set levels $net 1 }
-            if {[string match X* $net]} { dict set levels $net 2 }
+# One thick-oxide diffusion strip, left to right. Contacts between two gates sit at the minimum
+# licon to gate spacing, which keeps the gate node's shared drain at its smallest.
+set gate_space 0.055
+set end_space 0.06
+set contact 0.17
+
+proc strip {x y items {draw 1}} {
+    global gate_space end_space contact
+    set contacts {}
+    set gates {}
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {[lindex $item 0] eq "gate"} {
+            lassign $item - w l net
+            set y1 [expr {$y - $w / 2.0}]
+            set y2 [expr {$y + $w / 2.0}]
+            if {$draw} {
+                rect mvnfet $x $y1 [expr {$x + $l}] $y2
+                rect poly $x [expr {$y1 - 0.13}] [expr {$x + $l}] $y1
+                rect poly $x $y2 [expr {$x + $l}] [expr {$y2 + 0.13}]
+            }
+            lappend gates [list $net $x [expr {$x + $l}] $w]
+            set x [expr {$x + $l}]
+            continue
         }
+        set w 0
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j >= 0 && $j < $count} { set w [expr {max($w, [lindex $items $j 1])}] }
+        }
+        set xc [expr {$x + ($i == 0 ? $end_space : $gate_space) + $contact / 2.0}]
+        set x2 [expr {$xc + $contact / 2.0 + ($i == $count - 1 ? $end_space : $gate_space)}]
+        if {$draw} {
+            rect mvndiff $x [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+            centred mvndiffc $xc $y $contact $contact
+        }
+        lappend contacts [list [lindex $item 1] $xc $w]
+        set x $x2
     }
-    set x1 [expr {$x0 + 2.85}]
-    set x2 [expr {[transistor_row $core $levels nfet_01v8 [expr {$x1 + 1.0}] $devices] + 1.0}]
+    return [list $x $contacts $gates]
+}
 
+proc block_items {type bias} {
+    concat [lreverse [chain ${type}P $bias]] [list [list contact $bias]] [chain ${type}M $bias]
+}
+
+proc block_width {type bias} {
+    set items [block_items $type $bias]
+    expr {[lindex [strip 0 0 $items 0] 0] + 7.7}
+}
+
+# One deep n-well for each bias holds the strip of both sides, P on the left and M on the right, with
+# the reset switches on a shared bias contact in the middle. The isolated p-well is tapped by a ring on
+# the bias and the n-well ring around it sits on VDD. Returns the x of the n-well ring's tap on each side.
+proc isolated_block {x0 type bias} {
+    global core core_levels y_core contact internal_per_um
+    set items [block_items $type $bias]
+    set x1 [expr {$x0 + 2.85}]
+    set xs [expr {$x1 + 1.0}]
     set yb [expr {$y_core - 2.0}]
     set yt [expr {$y_core + 2.0}]
+
+    # The strip sits in a subcell of its own, whose mask hint draws the thick-oxide marker over the
+    # strip and its poly. Magic keeps only the first rectangle of a cell's hint, hence one cell a block.
+    set thick frontend_thick_[string tolower $type]
+    cellname create $thick
+    load $thick
+    lassign [strip $xs $y_core $items] xe contacts gates
+    set hint {}
+    foreach v [list [expr {$xs - 0.5}] [expr {$yb + 0.45}] [expr {$xe + 0.5}] [expr {$yt - 0.45}]] {
+        lappend hint [expr {round($v * $internal_per_um)}]
+    }
+    units internal
+    property MASKHINTS_HVI $hint
+    units microns
+    load frontend
+    place $thick 0 0
+    set x2 [expr {$xe + 1.0}]
+    set y_reset [expr {$y_core + 1.1}]
+
+    set last [expr {[llength $contacts] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lassign [lindex $contacts $i] net xc w
+        set top [expr {$y_core + $w / 2.0}]
+        set y_pc [expr {$top + 0.275}]
+
+        # a contact between two gates of one net carries their poly bridge and contact
+        set bridged 0
+        if {$i > 0 && $i < $last} {
+            lassign [lindex $gates [expr {$i - 1}]] left_net - left_x2
+            lassign [lindex $gates $i] right_net right_x1
+            if {$left_net eq $right_net} {
+                set bridged 1
+                set gate_net $left_net
+                rect poly [expr {$left_x2 - 0.3}] [expr {$top + 0.08}] [expr {$right_x1 + 0.3}] [expr {$top + 0.45}]
+                centred polycont $xc $y_pc $contact $contact
+            }
+        }
+
+        if {$bridged && $gate_net eq $net} {
+            rect locali [expr {$xc - 0.085}] [expr {$y_core - 0.165}] [expr {$xc + 0.085}] [expr {$y_pc + 0.165}]
+            continue
+        }
+        rect locali [expr {$xc - 0.165}] [expr {$y_core - 0.085}] [expr {$xc + 0.165}] [expr {$y_core + 0.085}]
+        if {$bridged} {
+            rect locali [expr {$xc - 0.085}] [expr {$y_pc - 0.165}] [expr {$xc + 0.085}] [expr {$y_reset + 0.165}]
+            centred viali $xc $y_reset $contact $contact
+            drop $core [dict get $core_levels $gate_net] $gate_net $xc $y_reset
+        }
+        if {[string match X* $net]} { continue }
+        centred viali $xc $y_core $contact $contact
+        if {$i == 0} {
+            rect metal1 [expr {$x1 - 0.2}] [expr {$y_core - 0.2}] [expr {$xc + 0.2}] [expr {$y_core + 0.2}]
+        } elseif {$i == $last} {
+            rect metal1 [expr {$xc - 0.2}] [expr {$y_core - 0.2}] [expr {$x2 + 0.2}] [expr {$y_core + 0.2}]
+        } else {
+            drop $core [dict get $core_levels $net] $net $xc $y_core
+        }
+    }
+
     rect pwell [expr {$x1 - 0.85}] [expr {$yb - 0.85}] [expr {$x2 + 0.85}] [expr {$yt + 0.85}]
     rect nwell [expr {$x1 - 2.85}] [expr {$yb - 2.85}] [expr {$x2 + 2.85}] [expr {$yb - 0.85}]
     rect nwell [expr {$x1 - 2.85}] [expr {$yt + 0.85}] [expr {$x2 + 2.85}] [expr {$yt + 2.85}]
@@ -365,10 +473,6 @@ proc isolated_block {x0 type bias} {
     stack $x $y 1 3
     bus_touch core $bias $x
     return [list [expr {$x1 - 1.85}] [expr {$x2 + 1.85}]]
-}
-
-proc block_width {type bias} {
-    expr {[row_width [concat [chain ${type}P $bias] [chain ${type}M $bias]]] + 7.7}
 }
 
 # Gm nMOS pairs common centroid between the two wells, with the dummy at the end
@@ -392,11 +496,11 @@ set vbn_taps [isolated_block [expr {$n_x1 - $block_gap - [block_width N VBN]}] N
 set vbp_taps [isolated_block [expr {$n_x2 + $block_gap}] P VBP]
 
 # Gm pMOS inputs in their own n-well on TAIL, P and M interdigitated
-set y_input [expr {$y_core + 13.5}]
-set input_row [list $y_input 3.2 2.6 input]
-set input_levels [dict create GPP -1 GPM -2 TAIL 1 IOP 2 IOM 3]
+set y_input [expr {$y_core + 16.6}]
+set input_row [list $y_input 3.2 2.6 input $gate_pitch]
+set input_levels [dict create GPP -1 GPM -3 TAIL 1 IOP 2 IOM 3]
 set input_devices {}
-foreach side {P M M P P M M P P M M P P M M P} {
+foreach side [lrepeat 8 P M M P] {
     lappend input_devices [list 1 4 TAIL GP$side IO$side]
 }
 set p_x1 [expr {$centre_x - [row_width $input_devices] / 2.0}]
@@ -406,14 +510,16 @@ set p_x2 [transistor_row $input_row $input_levels pfet_01v8_lvt $p_x1 $input_dev
 set y_tail [expr {$y_input + 11.0}]
 set tail_row [list $y_tail 3.2 2.6 tail]
 set tail_levels [dict create VDD 1 TAIL -1 VBT -2]
-transistor_row $tail_row $tail_levels pfet_01v8 $p_x1 [lrepeat 16 {2 4 VDD VBT TAIL}]
+set tail_devices [lrepeat 15 {2 4 VDD VBT TAIL}]
+set t_x1 [expr {$centre_x - [row_width $tail_devices] / 2.0}]
+set t_x2 [transistor_row $tail_row $tail_levels pfet_01v8 $t_x1 $tail_devices]
 
-foreach {row net half} [list $input_row TAIL 0.5 $tail_row VDD 1.0] {
+foreach {row net half x1 x2} [list $input_row TAIL 0.5 $p_x1 $p_x2 $tail_row VDD 1.0 $t_x1 $t_x2] {
     set y_device [lindex $row 0]
     set y_strip [expr {$y_device + 2.0}]
-    rect nwell [expr {$p_x1 - 1.5}] [expr {$y_device - $half - 0.8}] [expr {$p_x2 + 1.5}] [expr {$y_strip + 0.65}]
-    tap nsub [expr {$p_x1 - 1.0}] [expr {$p_x2 + 1.0}] $y_strip
-    foreach x [list [expr {$p_x1 - 0.6}] [expr {$p_x2 + 0.6}]] {
+    rect nwell [expr {$x1 - 1.5}] [expr {$y_device - $half - 0.8}] [expr {$x2 + 1.5}] [expr {$y_strip + 0.65}]
+    tap nsub [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $y_strip
+    foreach x [list [expr {$x1 - 0.6}] [expr {$x2 + 0.6}]] {
         set y [bus_y $row 1]
         rect metal1 [expr {$x - 0.2}] $y_strip [expr {$x + 0.2}] $y
         stack $x $y 1 3
@@ -424,11 +530,11 @@ foreach {row net half} [list $input_row TAIL 0.5 $tail_row VDD 1.0] {
 # met4 trunks between the rows' buses, midway between two straps
 set rows_by_name [dict create core $core input $input_row tail $tail_row]
 set trunks {
-    GPP core -4 input -1 10
+    GPP core -6 input -1 10
     IOP core 2 input 2 11
     TAIL input 1 tail -1 12
     IOM core 3 input 3 13
-    GPM core -5 input -2 14
+    GPM core -8 input -3 14
 }
 foreach {net name1 level1 name2 level2 gap} $trunks {
     set x [expr {($gap + 0.5) * $pitch_x - 0.73}]
@@ -450,19 +556,45 @@ foreach x [list [lindex $vbn_taps 0] [lindex $vbp_taps 1]] {
     bus_touch tail VDD $x
 }
 
-# buses, the chain's inner nodes on level 1 (R) and 2 (X)
+# VSS lines between the gate buses, as long as the longest of them, with two met4 trunks that tie them
+# to the core's VSS bus and the dummy ring
+set gate_nets [dict create core {GNP GNM GPP GPM} input {GPP GPM}]
+set y_shield_top [bus_y $input_row [tcl::mathfunc::max {*}[dict get $shield_levels input]]]
+foreach gap {9 15} {
+    set x [expr {($gap + 0.5) * $pitch_x - 0.73}]
+    rect metal4 [expr {$x - 0.3}] [expr {$top_y - 0.5}] [expr {$x + 0.3}] [expr {$y_shield_top + 0.25}]
+    stack $x [bus_y $core 1] 3 4
+    bus_touch core VSS $x
+    dict for {name levels} $shield_levels {
+        foreach level $levels { stack $x [bus_y [dict get $rows_by_name $name] $level] 3 4 }
+    }
+}
+dict for {name levels} $shield_levels {
+    set x1 {}
+    set x2 {}
+    foreach net [dict get $gate_nets $name] {
+        lassign [dict get $bus_span [list $name $net]] a b
+        lappend x1 $a
+        lappend x2 $b
+    }
+    set x1 [tcl::mathfunc::min {*}$x1]
+    set x2 [tcl::mathfunc::max {*}$x2]
+    foreach level $levels {
+        set y [bus_y [dict get $rows_by_name $name] $level]
+        rect metal3 [expr {$x1 - 0.5}] [expr {$y - 0.3}] [expr {$x2 + 0.5}] [expr {$y + 0.3}]
+    }
+}
+
+# buses
 set levels_by_name [dict create core $core_levels input $input_levels tail $tail_levels]
 dict for {key span} $bus_span {
     lassign $key name net
-    set levels [dict get $levels_by_name $name]
-    if {[dict exists $levels $net]} {
-        set level [dict get $levels $net]
-    } else {
-        set level [expr {[string match R* $net] ? 1 : 2}]
-    }
+    set level [dict get $levels_by_name $name $net]
     lassign $span x1 x2
     set y [bus_y [dict get $rows_by_name $name] $level]
-    rect metal3 [expr {$x1 - 0.5}] [expr {$y - 0.3}] [expr {$x2 + 0.5}] [expr {$y + 0.3}]
+    # gate buses at the minimum width
+    set half [expr {[string match G?? $net] ? 0.15 : 0.3}]
+    rect metal3 [expr {$x1 - 0.5}] [expr {$y - $half}] [expr {$x2 + 0.5}] [expr {$y + $half}]
 }
 
 foreach {net name} {VSS core IOP core IOM core VGRST core VGRST_B core VBN core VBP core VDD tail VBT tail} {
