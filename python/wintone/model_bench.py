@@ -65,7 +65,7 @@ XRINGM vdd 0 ictlm vdd pm0 pm1 pm2 pm3 pm4 pm5 pm6 0 ring
 set num_threads=1
 op
 let vds_n = v(iop)
-let vdsat_n = @m.xfe.xmnp_0.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_n = @m.xfe.{nmos}.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vds_reset = $&vds_n"
 echo "vdsat_n = $&vdsat_n"
 save i(VSENSEP) i(VSENSEM)
@@ -137,6 +137,24 @@ def ring_frequency(ictl, vdd, pair=False):
     return frequency, measure(output, "swing", name), other
 
 
+def input_nmos(netlist):
+    """Name of one Gm input nMOS of side P (gate GNP, between IOP and VSS) in the frontend netlist.
+
+    The extraction renames devices, so the unit is found by its nets and not by its schematic name.
+    """
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+frontend\s+(.*?)^\.ends", text)
+    if not body:
+        sys.exit(f"{netlist}: no frontend")
+    for line in body[1].replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8":
+            drain, gate, source, bulk = (word.upper() for word in words[1:5])
+            if gate == "GNP" and {drain, source} == {"IOP", "VSS"} and bulk == "VSS":
+                return words[0].lower()
+    sys.exit(f"{netlist}: no Gm input nMOS on GNP")
+
+
 def frontend_run():
     name = "frontend.sp"
     sources, nets = [], []
@@ -161,7 +179,7 @@ def frontend_run():
             sources.append(f"VR_{side}{k} {net} 0 {{{rail}}}")
     step = 0.01
     text = FRONTEND_DECK.format(
-        header=HEADER, netlist=NETLIST, stdcells=STDCELLS,
+        header=HEADER, netlist=NETLIST, stdcells=STDCELLS, nmos=input_nmos(NETLIST),
         dac_sources="\n".join(sources), dac_nets=" ".join(nets),
         t_ref0=t_dac - 1.0, t_dac=t_dac, t_dac_settle=t_dac + 1.0,
         t_in=t_in, t_in_end=t_in + 0.005, t_in_settle=t_in + 0.5,
