@@ -58,13 +58,14 @@ convergence: build
 # The model bench starts two ngspice runs of its own, so it runs one corner at a time.
 CROSSED := ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 CROSSED_SIM := signoff sim benches/crossed.toml
+CROSSED_FLAGS := --schematic --samples 0
 
 crossed: build
 	@status=0; \
-	$(CROSSED_SIM) reference noise supply logic sequencer_cycles --corner $(CROSSED) -j 2 --out build/crossed/short || status=1; \
-	$(CROSSED_SIM) model --corner $(CROSSED) -j 1 --out build/crossed/model || status=1; \
-	$(CROSSED_SIM) sleep --corner ff_cold,ff_hot_rc_high -j 2 --out build/crossed/sleep || status=1; \
-	$(CROSSED_SIM) pfd --corner $(CROSSED) -j 2 --out build/crossed/pfd || status=1; \
+	$(CROSSED_SIM) reference noise supply logic sequencer_cycles --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/short || status=1; \
+	$(CROSSED_SIM) model --corner $(CROSSED) $(CROSSED_FLAGS) -j 1 --out build/crossed/model || status=1; \
+	$(CROSSED_SIM) sleep --corner ff_cold,ff_hot_rc_high $(CROSSED_FLAGS) -j 2 --out build/crossed/sleep || status=1; \
+	$(CROSSED_SIM) pfd --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/pfd || status=1; \
 	exit $$status
 
 test: build

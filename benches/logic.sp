@@ -3,7 +3,7 @@ wintone detector and DAC slice function with real edges
 * leading to PHP leading and the slice sees runs of +1, -1 and 0 codes. The expected
 * values come from the sources' own edge times through an ideal PFD, and the
 * integration is that of the whole-channel runs (python/wintone/simulate.py).
-.option klu method=gear trtol=1
+.option klu method=gear trtol=0.25
 
 * supplies
 vddg VDDG 0 {vdd}

@@ -1,0 +1,471 @@
+Corners
+=======
+
+wintone must meet its specification from 1.62 V to 1.98 V, from -40 C to 105 C and at every
+process corner of the PDK. CI judges every row at three locked corners, which stand for the typical
+part and the two ends where most rows are hardest. The same ranges also combine in other ways, and
+those crossings are run by hand, outside CI: each block's shortest testbench once at each crossing,
+to show whether a block stops working or misses a row there. Every figure on this page comes from
+the schematic (xschem netlists with estimated wire loads), not from an extracted layout.
+
+VREFP and VREFM come from the host and stay at 1.0 V and 0.55 V at every corner.
+
+Locked corners
+--------------
+
+The locked corners are in signoff/wintone.limits.toml and are not changed by this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - VDD (V)
+     - temperature (C)
+     - resistors and capacitors
+     - stands for
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - the typical part, at which the specification states the active current and at which the
+       whole channel is first run
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - the slowest devices at the lowest supply: least headroom for the Gm and the bias stacks,
+       the lowest bias current and ring frequency, and the slowest reference start-up
+   * - ff_hot
+     - ff
+     - 1.98
+     - 105
+     - low
+     - the fastest and leakiest devices at the highest supply: the power-down current (the
+       specification names this corner for it), the highest ring frequency and the lowest
+       gate-node resistance
+
+Crossings
+---------
+
+benches/crossed.toml includes signoff/wintone.toml, so it carries the locked corners and every row,
+and adds the eight crossings below. Included files add up in signoff and none overrides another,
+so the crossings sit beside the locked corners. CI runs only the configurations in signoff/ and
+never sees them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - VDD (V)
+     - temperature (C)
+     - resistors and capacitors
+     - what is crossed
+   * - ss_hot
+     - ss
+     - 1.62
+     - 105
+     - high
+     - temperature of ss_cold
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - temperature of ff_hot
+   * - sf_cold
+     - sf
+     - 1.62
+     - -40
+     - typical
+     - skewed transistors at the low end of supply and temperature
+   * - sf_hot
+     - sf
+     - 1.98
+     - 105
+     - typical
+     - skewed transistors at the high end
+   * - fs_cold
+     - fs
+     - 1.62
+     - -40
+     - typical
+     - skewed transistors at the low end
+   * - fs_hot
+     - fs
+     - 1.98
+     - 105
+     - typical
+     - skewed transistors at the high end
+   * - ss_cold_rc_low
+     - ss
+     - 1.62
+     - -40
+     - low
+     - passives against the transistors of ss_cold
+   * - ff_hot_rc_high
+     - ff
+     - 1.98
+     - 105
+     - high
+     - passives against the transistors of ff_hot
+
+ss_hot and ff_cold keep the passives of ss_cold and ff_hot, so only the temperature crosses there,
+and the passives cross in their own two rows. The skewed corners take typical passives, because
+the PDK pairs its passive corners only with typical transistors and neither end is the natural
+partner of a skewed corner.
+
+Testbenches
+-----------
+
+Each block is run on the shortest testbench that shows it working. The CPU time is the sum over
+the testbench's ngspice runs at one crossing, each on one thread, measured on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - testbench
+     - figures
+     - CPU at each crossing (min)
+   * - reference
+     - reference
+     - start-up on an enable step and on a supply ramp
+     - 1.6
+   * - frontend
+     - noise
+     - input-referred noise, ring noise estimate
+     - 4.0
+   * - rings and bias
+     - model (block runs)
+     - loop gain, ring frequency, I0, Kf, Gm
+     - 6.8 on average (two ngspice runs at once), about 18 at ff_cold
+   * - ring supply move
+     - supply
+     - ring frequency ratio for VDD moved from 1.98 V to 1.62 V and back
+     - 3.9
+   * - detector and slice
+     - logic
+     - wrong UP, DN and driver levels
+     - 1.9
+   * - detectors on running rings
+     - pfd
+     - wrong sampled states against an ideal PFD
+     - about 20 (19.3 at tt)
+   * - transistor sequencer
+     - sequencer_cycles
+     - release cycles against the RTL
+     - 4.5
+   * - whole channel in power-down
+     - sleep
+     - power-down current
+     - 5.0 (ff_hot_rc_high)
+
+The wake and transfer testbenches are never run at the crossings.
+
+Results
+-------
+
+The table gives each figure that has a row, and the model testbench's bias figures, at every
+crossing. A figure outside its row's limit is marked "(fails)". The ring frequency row is judged on
+the wake testbench, so the model testbench's ring frequency is held to its limit here only as a
+guide. The reference and supply figures were made on the frontend before the Gm change, and the
+noise and model figures on the current frontend (see Commands and netlists).
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - figure
+     - row and limit
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - reference start-up (us)
+     - reference_startup, at most 10
+     - 14.0 (fails)
+     - 8.0
+     - 10.5 (fails)
+     - 13.7 (fails)
+     - 18.2 (fails)
+     - 12.0 (fails)
+     - 9.6
+     - 9.9
+   * - front-end input noise (uVrms)
+     - input_noise, at most 30
+     - 15.9
+     - 12.1
+     - 11.6
+     - 22.6
+     - void (operating point)
+     - 16.5
+     - 12.2
+     - 15.8
+   * - ring noise (uVrms)
+     - ring_noise, at most 5
+     - 72 (fails)
+     - 32 (fails)
+     - 23 (fails)
+     - 42 (fails)
+     - void (operating point)
+     - 218 (fails)
+     - no figure
+     - 159 (fails)
+   * - loop gain
+     - loop_gain, 0.6 to 1.1
+     - 0.44 (fails)
+     - 1.05
+     - 0.80
+     - 0.57 (fails)
+     - 0.77
+     - 0.54 (fails)
+     - 0.93
+     - 0.50 (fails)
+   * - ring frequency (MHz)
+     - below 1 (ring_frequency)
+     - 0.46
+     - 0.98
+     - 0.58
+     - 0.68
+     - 0.62
+     - 0.56
+     - 0.74
+     - 0.56
+   * - ring control current I0 (uA)
+     - no row
+     - 0.63
+     - 1.20
+     - 0.88
+     - 0.84
+     - 0.88
+     - 0.82
+     - 1.00
+     - 0.74
+   * - Kf (MHz/uA)
+     - no row
+     - 0.61
+     - 0.70
+     - 0.58
+     - 0.66
+     - 0.63
+     - 0.70
+     - 0.64
+     - 0.67
+   * - Gm (uS)
+     - no row
+     - 8.2
+     - 17.1
+     - 15.6
+     - 9.9
+     - 13.9
+     - 8.9
+     - 16.5
+     - 8.6
+   * - ring frequency ratio, VDD 1.98 V to 1.62 V and back
+     - supply_move, at least 0.7
+     - 0.899
+     - 0.878
+     - 0.874
+     - 0.907
+     - 0.873
+     - 0.891
+     - 0.871
+     - 0.905
+   * - detector and slice, wrong checks of 700
+     - logic_function, 0
+     - 0
+     - 32 (fails at trtol 1, 0 at 0.25)
+     - 0
+     - 56 (fails at trtol 1, 0 at 0.25)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sequencer release cycles off the RTL
+     - sequencer_cycles, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detectors on running rings, wrong states
+     - pfd_function, 0
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - power-down current (uA)
+     - powerdown_current, at most 2
+     - not planned
+     - not run
+     - not planned
+     - not planned
+     - not planned
+     - not planned
+     - not planned
+     - 1.21
+
+Failures and their causes
+-------------------------
+
+No circuit was changed for these runs. Each cause below was found from the testbench's own deck
+with more nodes written out, or from an operating point of the block alone at the crossing.
+
+Reference start-up at ss_hot, sf_cold, sf_hot, fs_cold and fs_hot
+    VBP is the last line into its 2 mV band at all five. At fs_cold the boost path itself holds
+    VBP 78 mV below its final value. The boost replicas (XMP8B, nine pfet_01v8_lvt units on VTB)
+    reach VBP through the nMOS switch XMN8BS (nfet_01v8, W = 1 um, L = 0.15 um, gate on BOOST).
+    Its source sits at VBP, which is highest at fs_cold (0.76 V), so at 1.62 V and -40 C it has
+    little gate drive left and drops 98 mV while it carries their 1.4 uA. The normal VBP replicas
+    (XMP8_0 to XMP8_2) then carry 201 nA each instead of 165 nA and starve the VT stack (XMN7A and
+    XMN7B carry 58 nA instead of one unit), so VT sits 64 mV low while BOOST is high. When BOOST
+    falls, VT and VBP recover with a time constant of 2.7 us, set by the capacitance on VT and the
+    single unit of current in its stack, and VBP enters its band 18 us after the enable.
+
+    At ss_hot the boost path holds VBN and VBP within 3 to 4 mV, but the core carries only 109 nA
+    (146 nA at ss_cold, from an operating point of the reference alone), and VT recovers with a
+    time constant of 5 to 6.5 us, so both lines settle late. sf_cold, sf_hot and fs_hot also settle
+    late on VBP. Their waveforms were not taken apart.
+
+    The smallest fix is a pfet_01v8 of the same size in parallel with XMN8BS, its gate on BOOST_B
+    (a transmission gate), which has about 0.85 V of gate drive at VBP of 0.8 V. The two halves
+    inject charge of opposite sign when BOOST falls, so the kick that set the narrow switch
+    (doc/design_notes_analog.rst) need not grow. More current through the VT stack would shorten
+    its recovery at ss_hot. Neither change was simulated.
+
+Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
+    The loop gain misses its 0.6 bound at all four hot crossings: 0.44 at ss_hot, 0.57 at
+    sf_hot, 0.54 at fs_hot and 0.50 at ff_hot_rc_high, against 0.70 at ff_hot
+    (doc/design_notes_analog.rst). It reaches 1.05 at ff_cold. Kf is close to f0/I0 and the Gm's
+    gm follows I0, so the loop gain follows the ring frequency, and more strongly when cold because
+    gm/I0 of the input pMOS pair falls as temperature rises. The ratio of loop gain to ring
+    frequency runs from 0.85 per MHz (sf_hot) to 1.38 per MHz (sf_cold). The ring
+    frequency follows I0 over the ring's load capacitance, and I0 follows the reference core: the
+    threshold difference of MN1 (nfet_01v8) and MN2 (nfet_01v8_lvt) over the res_high_po string.
+    That difference falls from 94 mV at -40 C to 76 mV at 105 C at ss, and the resistor corner
+    moves the string by 34 % (0.48 MOhm low against 0.64 MOhm high at ss and -40 C), so the core
+    gives 109 nA at ss_hot, 146 nA at ss_cold and 204 nA at ff_cold. The hot crossings therefore
+    lose both I0 and gm/I0. The locked corners pair the low passives with ff and hot, where they
+    raise I0 and lower the ring load, so ff_hot holds 0.70 while the same transistors with high
+    passives fall to 0.50.
+
+    The loop gain spans a factor of 2.4 over the crossings and the row allows 1.83, so no change of
+    one size (tail units, input width, ring load) brings every crossing inside. The bias has to
+    hold gm over temperature and over the passive corner, which is the open ring_bias item (design
+    review L9). The smallest change in view is a constant-gm core (a weak-inversion beta
+    multiplier, whose current rises with absolute temperature) with its resistor made as a MIM
+    capacitor switched from CLK, so that gm follows the same capacitor as the DAC and the ring
+    load. I0 and the ring frequency then rise with temperature, so the tail must be set for
+    1 MHz at 105 C, which leaves about 0.6 MHz at -40 C. This was not simulated.
+
+Ring frequency at ff_cold
+    On the netlists before the Gm change (reference and supply group below) the rings ran at
+    1.05 MHz at ff_cold in the model, noise and supply testbenches, above fs/2. On the current
+    netlists the model testbench gives 0.978 MHz and the noise testbench 0.974 MHz, inside by
+    only 2 %. The cause is I0: 1.20 uA at ff_cold against 1.00 uA at ff_hot (doc/design_notes_analog.rst),
+    because with the same
+    low passives the core gives 204 nA at -40 C against 159 nA at 105 C (threshold difference
+    105 mV against 88 mV, string 0.515 MOhm against 0.555 MOhm). The ring_frequency row itself is
+    judged on the wake testbench, which is not run here. The fix is that of the loop gain above: a
+    core current that rises with temperature lowers I0 when cold.
+
+Detector and slice at ff_cold and sf_hot
+    The logic testbench gives 32 and 56 wrong checks of 700. It integrates at gear and trtol 1, the
+    setting that the whole-channel harness has left for 0.25, and at that setting a kit flop can lose
+    its state within one time step (doc/design_notes_channel.rst). The same decks at trtol 0.25
+    give 0 wrong checks at both crossings (164 s and 145 s of CPU), so this is the integration and
+    not the circuit. The smallest fix is in the testbench: trtol 0.25 in benches/logic.sp, as in
+    python/wintone/simulate.py.
+
+Noise testbench at fs_cold
+    The testbench voids its figures because the gate nodes sit 7.2 to 7.5 mV above their bias in
+    the operating point (70.7 mV on the previous frontend). Every Newton method fails and ngspice
+    falls back to a transient operating point, which leaves all four nodes off. The circuit is not at fault: the bias
+    lines reach the values of the reference testbench's transient (VBN 0.674 V, VBP 0.764 V), and
+    the same deck with the first guess of the p gates at 0.764 V instead of 0.54 V converges at
+    once with every gate node within 0.0001 mV of its bias. VBP is highest at fs_cold (fast pMOS,
+    slow nMOS), 224 mV above the testbench's fixed guess. The smallest fix is in the testbench:
+    take each gate node's first guess from the corner's own bias instead of a fixed voltage.
+
+Ring noise at every crossing
+    The frozen-state estimate misses 5 uVrms wherever it prints a figure, as it does at the locked
+    corners, where the row is open in signoff/pending. At ss_cold_rc_low, as at ss_cold, nine ring
+    states leave their operating point and the testbench prints no figure. At fs_cold the
+    testbench voids its figures before the ring estimate (above).
+
+Not run
+-------
+
+The pfd testbench (detectors on two running rings) was not run at any crossing. The frontend
+changed while the crossings were being run (16 input units a side, 15 tail units and thick-oxide
+pseudoresistors), and the reruns of the noise and model testbenches on the new netlist took the
+core time that was left. The pfd testbench took 19.3 CPU-minutes at tt with trtol 0.25. ff_cold
+and sf_hot, where the logic testbench loses flop states at trtol 1, are the crossings to run
+first. The sleep testbench took 5.0 CPU-minutes at ff_hot_rc_high, and its ff_cold run was
+stopped unfinished after 7.3 CPU-minutes when the work ended.
+
+Commands and netlists
+---------------------
+
+``make crossed`` runs every testbench of this page at every crossing, the sleep testbench at the two
+ff crossings, and the pfd testbench last. It is not part of ``make check``. Its command lines are:
+
+.. code-block:: sh
+
+   signoff sim benches/crossed.toml reference noise supply logic sequencer_cycles \
+     --corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high \
+     --schematic --samples 0 -j 2 --out build/crossed/short
+   signoff sim benches/crossed.toml model --corner CROSSINGS --schematic --samples 0 -j 1 --out build/crossed/model
+   signoff sim benches/crossed.toml sleep --corner ff_cold,ff_hot_rc_high --schematic --samples 0 -j 2 --out build/crossed/sleep
+   signoff sim benches/crossed.toml pfd --corner CROSSINGS --schematic --samples 0 -j 2 --out build/crossed/pfd
+
+The model testbench starts two ngspice runs of its own, so it runs one crossing at a time, and
+every line holds at most two ngspice runs at once. ``--schematic`` keeps the frontend on its
+schematic now that signoff/wintone.toml simulates its extraction.
+
+The table above was not made by one ``make crossed``. The netlists changed during the work, so the
+same command lines were run one group at a time, each with its own output folder, and each group's
+netlists are recorded below (``git rev-parse --short HEAD`` and ``git status --short`` at its start).
+benches/crossed.toml was untracked in every run, and the Makefile's own changes are left out. The
+first group ran without ``--schematic --samples 0``, which changed nothing then: no block had a
+layout, and neither testbench has mismatch samples. The noise figures of the second group, made on
+the previous frontend, were replaced by the fourth group's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbenches
+     - commit
+     - working tree
+   * - logic, sequencer_cycles
+     - 7bf99ec
+     - clean. The detector, dac_slice and sequencer netlists are unchanged up to 6dadd97.
+   * - reference, supply
+     - db92c2b
+     - xschem/frontend.sch modified, with the netlist that dac5cfb committed: the frontend before
+       the 16-unit Gm and the thick-oxide pseudoresistors. The reference is unchanged up to
+       6dadd97 and only loaded by the frontend here.
+   * - model
+     - 9bb0d95
+     - benches/noise.sp modified, which the model testbench does not use
+   * - noise, sleep
+     - 6dadd97
+     - clean
+
+The frontend schematic has carried no estimated wire load since its core was drawn (dac5cfb). The
+other blocks keep theirs (spice/wire_loads.spice).
