@@ -389,8 +389,9 @@ Detector and slice at ff_cold and sf_hot
     setting that the whole-channel harness has left for 0.25, and at that setting a kit flop can lose
     its state within one time step (doc/design_notes_channel.rst). The same decks at trtol 0.25
     give 0 wrong checks at both crossings (164 s and 145 s of CPU), so this is the integration and
-    not the circuit. The smallest fix is in the testbench: trtol 0.25 in benches/logic.sp, as in
-    python/wintone/simulate.py.
+    not the circuit. benches/logic.sp now integrates at trtol 0.25, as python/wintone/simulate.py
+    does, and gives 0 wrong of 700 at tt, ss_cold and ff_hot (``signoff sim signoff/wintone.toml
+    logic --corner tt,ss_cold,ff_hot``, 9.2 CPU-minutes for the three).
 
 Noise testbench at fs_cold
     The testbench voids its figures because the gate nodes sit 7.2 to 7.5 mV above their bias in
