@@ -355,3 +355,71 @@ leaves the tail more headroom (tail at 1.07 V at tt against 1.14 V).
 
 The margin to 0.6 at ss_cold is small. The extracted core will add gate-node capacitance, and
 each further percent of it costs about a percent of loop gain.
+
+Start-up with the extracted core
+--------------------------------
+
+On the extracted core, with the thick-oxide VG reset switches, the reference testbench read
+10.15 us at ss_cold against the 10 us limit (supply ramp, VBN last). VBN was still 4.5 mV low
+when BOOST fell at 8 us and then crept up with the 1.7 us time constant of the normal VBN diode
+on its gate nodes.
+
+VBN was not slow by itself. It followed the core, whose NB node was still 4.9 mV low at 8 us and
+had been climbing since the start-up released it near 4 us. The boost copies (9 for VBN and 28
+for VTB, W = 2 um, L = 4 um) had their gates tied to PB while BOOST was high, so PB carried
+about three times its normal gate capacitance and the core settled with a time constant near
+1.6 us. With an ideal buffer in place of that tie the core settled by 6 us.
+
+PBB now has its own diode of four core units, fed by four copies of MN2 on one segment of R
+(a quarter of the core's resistor), so its current is four times that of MP2 and PBB sits at
+PB at every corner. A first cut fed the diode from plain copies of NB instead, and the drain
+voltage differences of the core mirrors put PBB 3 mV below PB at tt and 8 mV below at ff_hot,
+which moved VBP by up to 16 mV under BOOST. The MN2 copies take their gate from NBB, so their
+turn-off when BOOST falls lands on the parked NBB line and not on NB. When their gates sat on NB
+the falling drains kicked NB by 30 to 40 mV and VBP moved by 20 mV for several microseconds. A
+minimum nMOS diode from PBB to PB, switched by BOOST, pulls PBB down from VDD to within a
+threshold of PB when BOOST rises, so the slow copies only finish the last few hundred mV.
+
+Once the core settled early, the offsets of the boost branches were left. The VBN boost switch
+(W = 4 um) is now L = 0.15 um instead of 0.5 um, which lowers the drop in series with the boost
+diodes and its channel charge. The VBP boost switch in series with the boost replicas pulls VBP
+low at ss_cold and the replicas sit high at ff_hot. W = 1 um gave 10.8 us at ss_cold and 8.8 us
+at ff_hot, W = 2 um 9.0 and 9.7 us, and W = 1.5 um is used. With W = 2 um, a VTB stack of 19 units
+(one unit of current each) fixed the enable step at ss_cold but pushed the supply ramp case to
+11.4 us, so the stack keeps 20 units.
+
+The new branch carries current only while BOOST is high. The enabled current, VBN and VBP
+after BOOST are unchanged.
+
+.. list-table:: Extracted core, ``signoff sim signoff/wintone.toml reference --corner CORNER``
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - reference_startup, before (us)
+     - 10.15
+     - 8.01
+     - 8.00
+   * - reference_startup (us)
+     - 9.60
+     - 8.00
+     - 9.57
+   * - enable step (us)
+     - 9.60
+     - 8.00
+     - 9.57
+   * - supply ramp (us)
+     - 8.01
+     - 8.00
+     - 9.52
+   * - enabled current of the testbench, unchanged (uA)
+     - 3.28
+     - 3.67
+     - 4.41
+
+At tt the lines are inside their band before BOOST falls, and the figure is the edge itself. At
+ss_cold and ff_hot VBP now settles last, in the enable step, from the residual offset of its
+boost replicas. With the start-up device disconnected (the planted fault) the reference still
+does not start (30 us at ff_hot, from a copy of the testbench deck).
