@@ -423,3 +423,8 @@ At tt the lines are inside their band before BOOST falls, and the figure is the 
 ss_cold and ff_hot VBP now settles last, in the enable step, from the residual offset of its
 boost replicas. With the start-up device disconnected (the planted fault) the reference still
 does not start (30 us at ff_hot, from a copy of the testbench deck).
+
+The noise testbench, in which BOOST is low, reads the same bias as before (VBN 0.6557, 0.5964 and
+0.5335 V at ss_cold, tt and ff_hot), an input_noise_uvrms of 12.2, 13.5 and 17.3 uVrms and a
+largest gate-node offset of 0.0003 mV. Run: ``signoff sim signoff/wintone.toml noise --corner
+ss_cold,tt,ff_hot -j 2``.
