@@ -427,4 +427,6 @@ does not start (30 us at ff_hot, from a copy of the testbench deck).
 The noise testbench, in which BOOST is low, reads the same bias as before (VBN 0.6557, 0.5964 and
 0.5335 V at ss_cold, tt and ff_hot), an input_noise_uvrms of 12.2, 13.5 and 17.3 uVrms and a
 largest gate-node offset of 0.0003 mV. Run: ``signoff sim signoff/wintone.toml noise --corner
-ss_cold,tt,ff_hot -j 2``.
+ss_cold,tt,ff_hot -j 2``. The model testbench failed on the extraction (measure vdsat_n did not
+run) and on the schematic core gives a loop gain of 0.643, 0.691 and 0.703 (``signoff sim
+signoff/wintone.toml model --corner ss_cold,tt,ff_hot --samples 0 -j 1 --schematic``).
