@@ -429,4 +429,7 @@ The noise testbench, in which BOOST is low, reads the same bias as before (VBN 0
 largest gate-node offset of 0.0003 mV. Run: ``signoff sim signoff/wintone.toml noise --corner
 ss_cold,tt,ff_hot -j 2``. The model testbench failed on the extraction (measure vdsat_n did not
 run) and on the schematic core gives a loop gain of 0.643, 0.691 and 0.703 (``signoff sim
-signoff/wintone.toml model --corner ss_cold,tt,ff_hot --samples 0 -j 1 --schematic``).
+signoff/wintone.toml model --corner ss_cold,tt,ff_hot --samples 0 -j 1 --schematic``). The supply testbench, which holds BOOST high for its first
+8 us, gives a supply_ring_ratio of 0.869 at ss_cold and 0.894 at tt (``signoff sim
+signoff/wintone.toml supply --corner ss_cold,tt,ff_hot -j 1``). The ff_hot run was stopped
+unfinished.
