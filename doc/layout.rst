@@ -305,3 +305,38 @@ the array. It is listed in ``signoff/frontend.toml`` with ``build = "make layout
 LVS. On a copy of the repository, ``patch -p1`` and ``make layout`` followed by ``signoff extract
 signoff/frontend.toml frontend`` report 75 of 76 capacitor groups and the port A_P3 short of one
 bottom plate.
+
+Extracted core in the channel benches
+-------------------------------------
+
+signoff/wintone.toml simulates the frontend from this extraction in every bench. The model bench
+(``signoff sim signoff/wintone.toml model --corner CORNER --samples 0``) gives, with no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - loop gain, extracted (schematic)
+     - 0.620 (0.643)
+     - 0.664 (0.691)
+     - 0.672 (0.703)
+   * - block slope against s_nom (%)
+     - -0.87
+     - -0.58
+     - -0.56
+   * - control-current offset at zero input (nA)
+     - 23.8
+     - 26.8
+     - 28.2
+
+The gate-node wiring outside the units lowers the loop gain by about 4%, which leaves 0.02 above
+the 0.6 bound at ss_cold. The block slope falls because the DAC lines under the bottom plates add
+more coupling to the gate nodes for each unit than the INP and INM nets do. The offset of a part
+with no mismatch comes from the layout: the P and M gate nodes do not see the same coupling to
+VGRST and their other neighbours (the "anything else" column above), so the VG reset's release
+kicks them apart by about 2 mV. The trim DAC (129 nA full scale) absorbs it, and the offset_trim
+row holds it under 100 nA with mismatch. Routing VGRST and the neighbouring nets with equal coupling
+to both sides would remove it.

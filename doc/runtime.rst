@@ -327,5 +327,17 @@ number of slots is the machine's cores or its memory in units of 2.8 GB, whichev
 8 cores and 24 GB). ``WINTONE_SLOTS`` sets another number. Each bench prints its runs' CPU minutes,
 peak memory, setup time and Newton iterations for each time point.
 
-A clean-clone ``bash .ci/run`` of this revision (no whole-channel wake or transfer run, the pfd
-bench at three corners) took 30 minutes of wall time and 143 CPU-minutes on 8 cores.
+A clean-clone ``bash .ci/run`` of the revision before the move to trtol 0.25 (no whole-channel wake
+or transfer run, the pfd bench at three corners) took 30 minutes of wall time and 143 CPU-minutes on
+8 cores. At trtol 0.25 the pfd bench takes 19.3 CPU-minutes at tt, and the logic bench 9.2
+CPU-minutes for its three corners.
+
+Runs at trtol 0.25
+------------------
+
+The five tt transfer levels were started together on a netlist between this revision and the last
+(the schematic frontend with the recentring units, before the Gm and gate-node device changes). With
+helpers' runs on the machine the load was 8 to 13 on 8 cores, so the -45 and +45 mV levels were
+stopped after 24 CPU-minutes to let the other three through. The -90, 0 and +90 mV levels had taken
+about 150 CPU-minutes each, against about 117 for a level at trtol 1, without finishing, when this
+revision was committed. The tt wake run was stopped after 25 CPU-minutes for the same reason.

@@ -19,48 +19,52 @@ CLK, PD --> sequencer --> EN, BOOST, VGRST, RINGRST, PWREN, VALID     power_swit
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists with estimated wire loads, no drawn
-layout). The whole-channel wake and transfer runs take about 95 minutes of one core each
-(doc/runtime.rst), so CI does not make them, and only tt has a run. The loop model and the
-extracted core are not built yet, so no figure comes from either.
+The front-end core is drawn (doc/layout.rst), and every bench of signoff/wintone.toml simulates it
+from its extraction (capacitance only). The reference, rings, trim, detectors, DAC slices, power
+switch and sequencer are simulated from their schematics with estimated wire loads. The figures
+below come from `signoff sim signoff/wintone.toml BENCH --corner CORNER` on this revision unless the
+source column says otherwise, and CI's `signoff run` repeats every one of them except the whole
+channel's. The loop model is not built, so no figure comes from it.
 
 | row | limit | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|---|
-| active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt (`signoff sim`), read from its record |
-| power-down current (uA) | 2 | 0.070 | 0.085 | 1.19 | sleep bench |
-| wake-up time (us) | 50 | not run | never settles | not run | wake bench at tt (`signoff sim`) |
-| mean code at -45, 0, +45 mV (s_nom gives -1.8, 0, +1.8) | | not run | -1.625, -0.078, +1.625 | not run | transfer bench's deck, by hand at tt |
-| transfer level error (% FS) | 2 | not run | 20.8 (earlier netlist) | not run | transfer bench, by hand at tt |
-| transfer slope against nominal (%) | +/-0.99 | not run | -33.8 | not run | transfer bench, by hand at tt |
-| transfer linearity (% FS) | 1 | not run | 3.65 | not run | transfer bench, by hand at tt |
-| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.1 | 13.3 | 14.7 | noise bench (.noise estimate) |
-| ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 46.6 | 153.9 | noise bench (frozen-state .noise estimate) |
-| reference start-up (us) | 10 | 9.50 | 8.04 | 8.00 | reference bench |
-| loop gain | 0.6 to 1.1 | 0.620 | 0.664 | 0.685 | model bench (block runs) |
-| ring frequency (MHz) | below 1 | 0.49 | 0.72 | 0.98 | model bench (block runs) |
-| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.868 | 0.894 | 0.908 | supply bench |
-| detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench |
-| detectors on two running rings at trtol 1, wrong states of about 112 | 0 | 51 | 59 | 34 | pfd bench |
-| sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench |
+| active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt of an earlier revision (trtol 1, before the recentring units), read from its record |
+| power-down current (uA) | 2 | 0.070 | 0.085 | 1.19 | sleep bench, CI of an earlier revision; CI repeats it |
+| wake-up time (us) | 50 | not run | not run | not run | the wake run at trtol 0.25 was stopped for the machine's time |
+| transfer (mean codes, slope and level error) | see rows | not run | not finished | not run | transfer bench at tt, trtol 0.25, intermediate netlist (below) |
+| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.53 | 17.24 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
+| gate-node 4kTG estimate (uVrms) | budget 12 | 1.81 | 2.37 | 8.80 | noise bench, extracted core |
+| ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 45.6 | 153.8 | noise bench (frozen-state .noise estimate) |
+| reference start-up (us) | 10 | 9.60 | 8.00 | 9.57 | reference bench, extracted core as its load |
+| loop gain | 0.6 to 1.1 | 0.620 | 0.664 | 0.672 | model bench (block runs), extracted core |
+| ring frequency (MHz) | below 1 | 0.456 | 0.675 | 0.911 | model bench (block runs) |
+| block slope against s_nom (%) | +/-0.99 | -0.87 | -0.58 | -0.56 | model bench, extracted core |
+| offset against the trim range, nominal part (nA) | 100 | 23.8 | 26.8 | 28.2 | model bench, extracted core (layout asymmetry) |
+| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.869 | 0.897 | 0.905 | supply bench, extracted core |
+| detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench (trtol 0.25) |
+| detectors on two running rings, wrong states of about 112 | 0 | | 0 | | pfd bench at tt (trtol 0.25); CI runs all three |
+| sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench, CI of an earlier revision; CI repeats it |
+| MIM array cell mismatch, sigma (%) | 1 | | 0.10 to 0.12 | | mim bench, two mismatch samples of 64 cells |
+| drawn core: DRC errors, LVS | 0, match | | 0, match | | `signoff run signoff/frontend.toml` |
+| drawn core input noise (uVrms) | 30 | 12.22 | 13.53 | 17.26 | core_noise in signoff/frontend.toml, extracted core |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
-The short benches' figures come from `signoff sim signoff/wintone.toml BENCH --corner CORNER` on the
-final netlists, and CI's `signoff run` repeats them. The tt wake figures come from
-`WINTONE_CORNERS=tt signoff sim signoff/wintone.toml wake --corner tt`, whose bench stopped at the
-wake-up figure, so the active current was read from its record with the bench's own functions. The
-three transfer levels were run by hand on the transfer bench's deck (python/wintone/simulate.py)
-without signoff's start-up file, and their means come from the bench's own measure function. The
-20.8% FS level error and the slope and linearity rows come from the five levels of an earlier
-netlist, run the same way.
+CI also runs the model bench on eight mismatch samples at tt for the loop_gain_mismatch,
+offset_trim and block_slope rows. At tt on the schematic frontend before the Gm change they gave loop
+gains of 0.593 to 0.645, offsets of 1.8 to 42.9 nA and block slopes within 0.12% of s_nom.
 
-At tt the channel converts with the right sign, but the codes swing by 3 to 5 around each level
-and the PFDs slip. The detectors' sampled states disagree with an ideal PFD fed by the same ring
-edges at about half of all samples, in the whole channel, in smaller decks and in the pfd bench.
-A flop of the detector was seen to lose its state within one time step with no clock or reset
-edge. The same rings and detectors at trtol 0.25 give the right PFD states, so the slips are an
-artifact of the whole-channel setting of trtol 1, and the whole channel has not been run at 0.25
-yet (doc/design_notes_channel.rst). The wake run at tt and the three transfer levels of -45, 0 and
-+45 mV were made with this revision's netlists.
+The whole channel was run at tt at the harness's trtol 0.25 for the first time
+(`WINTONE_CORNERS=tt signoff sim signoff/wintone.toml transfer --corner tt`), on an intermediate
+netlist of this session: the schematic frontend with the recentring units and its wire loads, before
+the Gm, gate-node device and reference changes. Its -90, 0 and +90 mV levels had taken about 150
+CPU-minutes each and had not finished when this revision was committed, so it gives no figure here. At trtol 1, an earlier revision's levels swung
+by 3 to 5 codes and read about 10% low, which the pfd bench traced to the integration setting and
+not to the circuit (doc/design_notes_channel.rst).
+
+The crossings of the specification's ranges outside the locked corners are in doc/corners.rst.
+There the reference start-up misses at five crossings and the loop gain falls below 0.6 at the four
+hot ones, because the bias holds the ring current and not the ring frequency. Both stay listed in
+signoff/pending.
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
 
@@ -68,18 +72,20 @@ Every open row, with its reason, is in signoff/pending, which `make check` print
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the sequencer, runs the whole channel at typical (five transfer levels and the wake-up) and prints the five transfer levels' codes with the figures (about two hours on six cores) |
+| `make` | builds the netlists and the sequencer, runs the whole channel at typical (five transfer levels and the wake-up) and prints the five transfer levels' codes with the figures (about three hours on six cores at trtol 0.25) |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make corners` runs the wake and transfer at every corner (18 runs, about 30 CPU-hours), and
+`make layout` redraws the front-end core (part of `make build`), `make crossed` runs each block's
+shortest bench at the crossings of doc/corners.rst, `make corners` runs the wake and transfer at
+every corner (18 runs, about 40 CPU-hours at trtol 0.25), and
 `make convergence` runs the +90 mV level at the whole-channel trtol and at a quarter of it at tt and
-ff_hot. Neither is part of CI. The whole-channel runs share the slots of python/wintone/simulate.py
+ff_hot. None of them is part of CI. The whole-channel runs share the slots of python/wintone/simulate.py
 (one per core, fewer where memory is short), and `WINTONE_SLOTS` sets another count.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy,
-scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT` with sky130_fd_pr and sky130_fd_sc_hd,
+The project needs ngspice, xschem, Magic, Yosys (with read_slang), Icarus Verilog, Python 3 with
+numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT` with sky130_fd_pr and sky130_fd_sc_hd,
 and the sign-off command `signoff`. `signoff run` judges every row of the specification at every
 corner. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows of
 signoff/pending are open it ends in SIGNOFF OPEN.
@@ -89,10 +95,12 @@ signoff/pending are open it ends in SIGNOFF OPEN.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics (reference, frontend, ring, trim, detector, dac_slice, power_switch), the sources of every leaf |
+| layout/ | the Magic script that draws the front-end core (`make layout`) |
 | spice/ | the hand-written top level, the estimated wire loads and the co-simulated sequencer of the long benches |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | synthesis of the sequencer to kit cells, its SPICE and its d_cosim build |
+| scripts/ | synthesis of the sequencer to kit cells, its SPICE and its d_cosim build, the writer of the MIM bench |
 | benches/ | ngspice testbenches and the whole-channel harness |
 | python/wintone/ | transfer, wake-up, phase, release-cycle and spectrum measurements and the command benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | design review, design notes of each block, simulation time, servo rules |
+| doc/ | design review, design notes of each block, layout, corners and crossings, simulation time, servo rules |
+| tests/ | tests of the measurements, with their cases, and the planted faults (tests/faults) |
