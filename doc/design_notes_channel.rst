@@ -103,7 +103,8 @@ gave 51, 59 and 34 wrong of about 112 at ss_cold, tt and ff_hot in CI's run (52 
 buffers). The bench's own code with its deck at trtol 0.25, run by hand on the corners' headers and
 netlists from that CI run, gave 0 wrong of 111, 112 and 112, in about 19 CPU-minutes a corner. With
 the harness at 0.25, ``signoff sim signoff/wintone.toml pfd --corner tt`` gives 0 wrong of 112 in
-19.3 CPU-minutes.
+19.3 CPU-minutes, and CI's clean-clone ``signoff run signoff/wintone.toml`` of the revision with the
+drawn core gives 0 wrong at ss_cold, tt and ff_hot.
 
 Wake run killed for memory
 --------------------------

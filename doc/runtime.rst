@@ -332,6 +332,12 @@ or transfer run, the pfd bench at three corners) took 30 minutes of wall time an
 8 cores. At trtol 0.25 the pfd bench takes 19.3 CPU-minutes at tt, and the logic bench 9.2
 CPU-minutes for its three corners.
 
+A clean-clone ``bash .ci/run`` of the revision with the drawn core (frontend and wintone
+configurations, every bench at trtol 0.25, the model bench's eight mismatch samples, no
+whole-channel run) took 38.4 minutes of wall time and 177 CPU-minutes (user) on 8 cores, with six
+whole-channel runs of ``make typical`` at a lower priority on the same machine; the wintone
+configuration's spec group took 1886 s of it.
+
 Runs at trtol 0.25
 ------------------
 

@@ -29,7 +29,7 @@ channel's. The loop model is not built, so no figure comes from it.
 | row | limit | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|---|
 | active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt of an earlier revision (trtol 1, before the recentring units), read from its record |
-| power-down current (uA) | 2 | 0.070 | 0.085 | 1.19 | sleep bench, CI of an earlier revision; CI repeats it |
+| power-down current (uA) | 2 | 0.082 | 0.099 | 1.20 | sleep bench |
 | wake-up time (us) | 50 | not run | not run | not run | the wake run at trtol 0.25 was stopped for the machine's time |
 | transfer (mean codes, slope and level error) | see rows | not run | not finished | not run | transfer bench at tt, trtol 0.25, intermediate netlist (below) |
 | front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.53 | 17.24 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
@@ -40,18 +40,19 @@ channel's. The loop model is not built, so no figure comes from it.
 | ring frequency (MHz) | below 1 | 0.456 | 0.675 | 0.911 | model bench (block runs) |
 | block slope against s_nom (%) | +/-0.99 | -0.87 | -0.58 | -0.56 | model bench, extracted core |
 | offset against the trim range, nominal part (nA) | 100 | 23.8 | 26.8 | 28.2 | model bench, extracted core (layout asymmetry) |
-| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.869 | 0.897 | 0.905 | supply bench, extracted core |
+| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.869 | 0.894 | 0.905 | supply bench, extracted core |
 | detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench (trtol 0.25) |
-| detectors on two running rings, wrong states of about 112 | 0 | | 0 | | pfd bench at tt (trtol 0.25); CI runs all three |
-| sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench, CI of an earlier revision; CI repeats it |
+| detectors on two running rings, wrong states of about 112 | 0 | 0 | 0 | 0 | pfd bench (trtol 0.25) |
+| sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench |
 | MIM array cell mismatch, sigma (%) | 1 | | 0.10 to 0.12 | | mim bench, two mismatch samples of 64 cells |
 | drawn core: DRC errors, LVS | 0, match | | 0, match | | `signoff run signoff/frontend.toml` |
 | drawn core input noise (uVrms) | 30 | 12.22 | 13.53 | 17.26 | core_noise in signoff/frontend.toml, extracted core |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
 CI also runs the model bench on eight mismatch samples at tt for the loop_gain_mismatch,
-offset_trim and block_slope rows. At tt on the schematic frontend before the Gm change they gave loop
-gains of 0.593 to 0.645, offsets of 1.8 to 42.9 nA and block slopes within 0.12% of s_nom.
+offset_trim and block_slope rows (`signoff run signoff/wintone.toml`, extracted core, fixed seeds).
+On this revision they gave loop gains of 0.633 to 0.698, offsets of 8.5 to 53.0 nA against the
+trim range of 100 nA, and block slopes of -0.75 to -0.43% against s_nom.
 
 The whole channel was run at tt at the harness's trtol 0.25 for the first time
 (`WINTONE_CORNERS=tt signoff sim signoff/wintone.toml transfer --corner tt`), on an intermediate
