@@ -172,8 +172,9 @@ Results
 The table gives each figure that has a row, and the model testbench's bias figures, at every
 crossing. A figure outside its row's limit is marked "(fails)". The ring frequency row is judged on
 the wake testbench, so the model testbench's ring frequency is held to its limit here only as a
-guide. The reference and supply figures were made on the frontend before the Gm change, and the
-noise and model figures on the current frontend (see Commands and netlists).
+guide. Every figure of the table comes from the current frontend schematic (see Commands and
+netlists); the reference and supply rows were run again on it after the first pass, which had used
+the frontend before the Gm change.
 
 .. list-table::
    :header-rows: 1
@@ -191,14 +192,14 @@ noise and model figures on the current frontend (see Commands and netlists).
      - ff_hot_rc_high
    * - reference start-up (us)
      - reference_startup, at most 10
-     - 14.0 (fails)
+     - 10.1 (fails)
      - 8.0
      - 10.5 (fails)
+     - 12.3 (fails)
+     - 19.9 (fails)
      - 13.7 (fails)
-     - 18.2 (fails)
-     - 12.0 (fails)
-     - 9.6
-     - 9.9
+     - 9.2
+     - 10.9 (fails)
    * - front-end input noise (uVrms)
      - input_noise, at most 30
      - 15.9
@@ -271,13 +272,13 @@ noise and model figures on the current frontend (see Commands and netlists).
      - 8.6
    * - ring frequency ratio, VDD 1.98 V to 1.62 V and back
      - supply_move, at least 0.7
-     - 0.899
-     - 0.878
+     - 0.900
      - 0.874
-     - 0.907
-     - 0.873
-     - 0.891
+     - 0.872
+     - 0.906
      - 0.871
+     - 0.889
+     - 0.873
      - 0.905
    * - detector and slice, wrong checks of 700
      - logic_function, 0
@@ -302,9 +303,9 @@ noise and model figures on the current frontend (see Commands and netlists).
    * - detectors on running rings, wrong states
      - pfd_function, 0
      - not run
+     - 0 of 111
      - not run
-     - not run
-     - not run
+     - 0 of 112
      - not run
      - not run
      - not run
@@ -312,7 +313,7 @@ noise and model figures on the current frontend (see Commands and netlists).
    * - power-down current (uA)
      - powerdown_current, at most 2
      - not planned
-     - not run
+     - 0.089
      - not planned
      - not planned
      - not planned
@@ -326,8 +327,16 @@ Failures and their causes
 No circuit was changed for these runs. Each cause below was found from the testbench's own deck
 with more nodes written out, or from an operating point of the block alone at the crossing.
 
-Reference start-up at ss_hot, sf_cold, sf_hot, fs_cold and fs_hot
-    VBP is the last line into its 2 mV band at all five. At fs_cold the boost path itself holds
+Reference start-up at ss_hot, sf_cold, sf_hot, fs_cold, fs_hot and ff_hot_rc_high
+    On the current frontend the start-up misses at six crossings: 10.1 us at ss_hot, 10.5 at
+    sf_cold, 12.3 at sf_hot, 19.9 at fs_cold, 13.7 at fs_hot and 10.9 at ff_hot_rc_high. On the
+    frontend before the Gm change it had missed at the first five (14.0, 10.5, 13.7, 18.2 and
+    12.0 us) and met 9.9 us at ff_hot_rc_high; the gate-node load changed with the Gm, so the times
+    move both ways. VBP settles last at all six misses of the current run (on the enable step at
+    sf_cold, fs_hot and ff_hot_rc_high, on the supply ramp at ss_hot, sf_hot and fs_cold). The
+    analysis below was made on the first pass.
+
+    On the first pass VBP was the last line into its 2 mV band at all five. At fs_cold the boost path itself holds
     VBP 78 mV below its final value. The boost replicas (XMP8B, nine pfet_01v8_lvt units on VTB)
     reach VBP through the nMOS switch XMN8BS (nfet_01v8, W = 1 um, L = 0.15 um, gate on BOOST).
     Its source sits at VBP, which is highest at fs_cold (0.76 V), so at 1.62 V and -40 C it has
@@ -374,10 +383,10 @@ Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
     1 MHz at 105 C, which leaves about 0.6 MHz at -40 C. This was not simulated.
 
 Ring frequency at ff_cold
-    On the netlists before the Gm change (reference and supply group below) the rings ran at
-    1.05 MHz at ff_cold in the model, noise and supply testbenches, above fs/2. On the current
-    netlists the model testbench gives 0.978 MHz and the noise testbench 0.974 MHz, inside by
-    only 2 %. The cause is I0: 1.20 uA at ff_cold against 1.00 uA at ff_hot (doc/design_notes_analog.rst),
+    On the netlists before the Gm change the rings ran at 1.05 MHz at ff_cold in the model, noise
+    and supply testbenches, above fs/2. On the current netlists the model testbench gives
+    0.978 MHz, the noise testbench 0.974 MHz and the supply testbench 0.977 MHz before its supply
+    move, inside by only 2 %. The cause is I0: 1.20 uA at ff_cold against 1.00 uA at ff_hot (doc/design_notes_analog.rst),
     because with the same
     low passives the core gives 204 nA at -40 C against 159 nA at 105 C (threshold difference
     105 mV against 88 mV, string 0.515 MOhm against 0.555 MOhm). The ring_frequency row itself is
@@ -412,13 +421,12 @@ Ring noise at every crossing
 Not run
 -------
 
-The pfd testbench (detectors on two running rings) was not run at any crossing. The frontend
-changed while the crossings were being run (16 input units a side, 15 tail units and thick-oxide
-pseudoresistors), and the reruns of the noise and model testbenches on the new netlist took the
-core time that was left. The pfd testbench took 19.3 CPU-minutes at tt with trtol 0.25. ff_cold
-and sf_hot, where the logic testbench loses flop states at trtol 1, are the crossings to run
-first. The sleep testbench took 5.0 CPU-minutes at ff_hot_rc_high, and its ff_cold run was
-stopped unfinished after 7.3 CPU-minutes when the work ended.
+The pfd testbench (detectors on two running rings) was run at ff_cold and sf_hot only, the two
+crossings where the logic testbench lost flop states at trtol 1, and gave 0 wrong there. The other
+six crossings were not run for the core time (about 20 CPU-minutes each at trtol 0.25). The sleep
+testbench was run at the two ff crossings, where leakage is highest: 1.21 uA at ff_hot_rc_high
+(5.0 CPU-minutes) and 0.089 uA at ff_cold (6.3 CPU-minutes). The other crossings have slower
+transistors or a lower temperature, so they are expected to leak less; they were not run. The wake and transfer testbenches are never run at the crossings.
 
 Commands and netlists
 ---------------------

@@ -63,7 +63,7 @@ by 3 to 5 codes and read about 10% low, which the pfd bench traced to the integr
 not to the circuit (doc/design_notes_channel.rst).
 
 The crossings of the specification's ranges outside the locked corners are in doc/corners.rst.
-There the reference start-up misses at five crossings and the loop gain falls below 0.6 at the four
+There the reference start-up misses at six crossings and the loop gain falls below 0.6 at the four
 hot ones, because the bias holds the ring current and not the ring frequency. Both stay listed in
 signoff/pending.
 
