@@ -453,7 +453,9 @@ netlists are recorded below (``git rev-parse --short HEAD`` and ``git status --s
 benches/crossed.toml was untracked in every run, and the Makefile's own changes are left out. The
 first group ran without ``--schematic --samples 0``, which changed nothing then: no block had a
 layout, and neither testbench has mismatch samples. The noise figures of the second group, made on
-the previous frontend, were replaced by the fourth group's.
+the previous frontend, were replaced by the fourth group's, and the reference and supply figures of
+the first pass by the last group's, which ran the same command lines with ``--corner`` narrowed for
+pfd to ff_cold,sf_hot and for sleep to ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -464,11 +466,14 @@ the previous frontend, were replaced by the fourth group's.
    * - logic, sequencer_cycles
      - 7bf99ec
      - clean. The detector, dac_slice and sequencer netlists are unchanged up to 6dadd97.
-   * - reference, supply
+   * - reference, supply (first pass, replaced)
      - db92c2b
      - xschem/frontend.sch modified, with the netlist that dac5cfb committed: the frontend before
        the 16-unit Gm and the thick-oxide pseudoresistors. The reference is unchanged up to
        6dadd97 and only loaded by the frontend here.
+   * - reference, supply (all crossings); pfd (ff_cold, sf_hot); sleep (ff_cold)
+     - 55b5207
+     - clean
    * - model
      - 9bb0d95
      - benches/noise.sp modified, which the model testbench does not use
