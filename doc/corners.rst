@@ -472,8 +472,8 @@ pfd to ff_cold,sf_hot and for sleep to ff_cold.
        the 16-unit Gm and the thick-oxide pseudoresistors. The reference is unchanged up to
        6dadd97 and only loaded by the frontend here.
    * - reference, supply (all crossings); pfd (ff_cold, sf_hot); sleep (ff_cold)
-     - 55b5207
-     - clean
+     - 0d389dc
+     - README.md and doc/ modified (text only), committed as 55b5207 while the group ran
    * - model
      - 9bb0d95
      - benches/noise.sp modified, which the model testbench does not use
