@@ -347,3 +347,11 @@ helpers' runs on the machine the load was 8 to 13 on 8 cores, so the -45 and +45
 stopped after 24 CPU-minutes to let the other three through. The -90, 0 and +90 mV levels had taken
 about 150 CPU-minutes each, against about 117 for a level at trtol 1, without finishing, when this
 revision was committed. The tt wake run was stopped after 25 CPU-minutes for the same reason.
+
+On the revision with the drawn core, ``make typical`` ran the five tt levels and the wake run
+together, one thread each, at a lower priority while a clean-clone CI ran for its first 40 minutes
+(load 13 to 15 on 8 cores) and the crossed-corner testbenches used the two spare cores after it.
+The five levels finished in 3 h 8 min of wall time at 169.4 to 173.0 CPU-minutes each, 1.76 GB
+each, 17 s of set-up and 5.5 Newton iterations a time point. A transfer level at trtol 0.25 thus
+costs about 1.47 times a level at trtol 1 (117 CPU-minutes), more than the 30% first estimated,
+part of it from the extracted core's capacitors. The wake run is slower again (below).

@@ -31,7 +31,9 @@ channel's. The loop model is not built, so no figure comes from it.
 | active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt of an earlier revision (trtol 1, before the recentring units), read from its record |
 | power-down current (uA) | 2 | 0.082 | 0.099 | 1.20 | sleep bench |
 | wake-up time (us) | 50 | not run | not run | not run | the wake run at trtol 0.25 was stopped for the machine's time |
-| transfer (mean codes, slope and level error) | see rows | not run | not finished | not run | transfer bench at tt, trtol 0.25, intermediate netlist (below) |
+| transfer slope against s_nom (%) | +/-0.99 | not run | -1.48 (misses) | not run | transfer bench, whole channel at trtol 0.25, extracted core, `make typical` (below) |
+| transfer linearity (% FS) | 1 | not run | 0.27 | not run | same run |
+| level error against s_nom (% FS) | 2 | not run | 0.86 | not run | same run (function_typical, function) |
 | front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.53 | 17.24 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
 | gate-node 4kTG estimate (uVrms) | budget 12 | 1.81 | 2.37 | 8.80 | noise bench, extracted core |
 | ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 45.6 | 153.8 | noise bench (frozen-state .noise estimate) |
@@ -54,13 +56,18 @@ offset_trim and block_slope rows (`signoff run signoff/wintone.toml`, extracted 
 On this revision they gave loop gains of 0.633 to 0.698, offsets of 8.5 to 53.0 nA against the
 trim range of 100 nA, and block slopes of -0.75 to -0.43% against s_nom.
 
-The whole channel was run at tt at the harness's trtol 0.25 for the first time
-(`WINTONE_CORNERS=tt signoff sim signoff/wintone.toml transfer --corner tt`), on an intermediate
-netlist of this session: the schematic frontend with the recentring units and its wire loads, before
-the Gm, gate-node device and reference changes. Its -90, 0 and +90 mV levels had taken about 150
-CPU-minutes each and had not finished when this revision was committed, so it gives no figure here. At trtol 1, an earlier revision's levels swung
-by 3 to 5 codes and read about 10% low, which the pfd bench traced to the integration setting and
-not to the circuit (doc/design_notes_channel.rst).
+The whole channel converts at tt. `make typical` (`WINTONE_CORNERS=tt signoff sim
+signoff/wintone.toml transfer wake --corner tt`) on this revision, with the harness at trtol 0.25
+and the frontend from its extraction, gave mean codes of -3.641, -1.891, -0.078, +1.656 and +3.453
+at -90, -45, 0, +45 and +90 mV against +/-3.6 and +/-1.8 from s_nom, with no PFD slip at any level
+and a peak ring phase difference of 0.72 cycles. The fitted slope is 39.41 codes/V, 1.48% under
+s_nom (the model bench's block slope at tt is -0.58%), the linearity 0.27% FS and the worst level
+error 0.86% FS. Each level took 169 to 173 CPU-minutes (one thread each, 1.76 GB). The zero level's
+-0.078 codes matches the nominal offset of the model bench (26.8 nA over Gdac of 295 nA, 0.09
+codes). CI does not make this run (run_budget), so the rows stay in signoff/pending with these
+figures. At trtol 1, an earlier revision's levels swung by 3 to 5 codes and read about 10% low,
+which the pfd bench traced to the integration setting and not to the circuit
+(doc/design_notes_channel.rst).
 
 The crossings of the specification's ranges outside the locked corners are in doc/corners.rst.
 There the reference start-up misses at six crossings and the loop gain falls below 0.6 at the four
