@@ -114,3 +114,27 @@ out-of-memory handler at 52 us of 64, while a clean-clone CI run shared the mach
 whole-channel runs of 2.2 GB each and CI's three sleep runs and block runs passed the 23 GB of the
 machine. CI's slots count only its own runs, so no whole-channel run may be started by hand while
 CI runs.
+
+Conversion at tt at trtol 0.25
+------------------------------
+
+``make typical`` on the revision with the drawn core (frontend from its extraction, recentring
+units at mid-code, harness at gear and trtol 0.25) is the first whole-channel transfer at the
+integration setting that the pfd bench found sound. The step landed 245 ns after the VG reset
+opened. The levels from -90 mV to +90 mV read -3.641, -1.891, -0.078, +1.656 and +3.453 codes
+(mean of 64 codes after 16 discarded), with no PFD slip at any level and a peak ring phase
+difference of 0.72 cycles at -90 mV. The three rows of the transfer give:
+
+- slope 39.41 codes/V against s_nom of 40, -1.48% against +/-0.99 (transfer_slope, missed);
+  the phase-corrected means give -1.30%;
+- linearity 0.27% FS against 1 (transfer_linearity);
+- worst level error 0.86% FS against 2 (function_typical and function at tt).
+
+The slips and the 10% low slope of the trtol 1 runs above are gone, which confirms the pfd bench's
+finding that they came from the integration. The zero level's -0.078 codes is the nominal offset of
+the model bench (26.8 nA over a Gdac of 295 nA per code is 0.09 codes). The slope misses by about
+half a percent, and it sits 0.9% under the model bench's block slope at tt (-0.58%), which is taken
+from the frontend alone with both rings held in reset. Neither the difference nor the miss has been
+traced. Candidates not yet run are the running rings' control-node voltage, which is not the reset
+level of the block run (Gm output resistance), and charge shared between the gate nodes and the DAC
+on each code change. No ss_cold or ff_hot transfer has been run.
