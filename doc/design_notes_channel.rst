@@ -138,3 +138,11 @@ from the frontend alone with both rings held in reset. Neither the difference no
 traced. Candidates not yet run are the running rings' control-node voltage, which is not the reset
 level of the block run (Gm output resistance), and charge shared between the gate nodes and the DAC
 on each code change. No ss_cold or ff_hot transfer has been run.
+
+The wake run of the same ``make typical`` gives VALID at 21.3 us and a wake-up time of 37.2 us
+against 50 (settled code -0.125), both rings at 0.673 MHz after VALID, and an active current of
+17.39 uA over the 32 cycles after VALID against 16, which misses as the earlier revision's 17.1 uA
+did. The gate nodes 2 us after RINGRST falls sit 0.13 and 0.17 mV (GNP, GNM) and 0.44 and 2.32 mV
+(GPP, GPM) below their bias, so the p pair's common mode, the gate_kick figure, is 1.38 mV against
+1; the earlier revision's schematic frontend with its thin-oxide switch gave 0.43 mV. Neither the
+current nor the kick has been taken apart.

@@ -355,3 +355,8 @@ The five levels finished in 3 h 8 min of wall time at 169.4 to 173.0 CPU-minutes
 each, 17 s of set-up and 5.5 Newton iterations a time point. A transfer level at trtol 0.25 thus
 costs about 1.47 times a level at trtol 1 (117 CPU-minutes), more than the 30% first estimated,
 part of it from the extracted core's capacitors. The wake run is slower again (below).
+
+The wake run of the same ``make typical`` took 200.9 CPU-minutes (1.75 GB, 5.5 Newton iterations a
+time point), 16% more than a transfer level, and finished 3 h 44 min after its start. It ran at the
+lower priority for its first three hours and at a raised one after the levels finished, while the
+second clean-clone CI ran.

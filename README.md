@@ -28,9 +28,11 @@ channel's. The loop model is not built, so no figure comes from it.
 
 | row | limit | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|---|
-| active supply current (uA) | 16 at tt | | 17.1 | | wake bench at tt of an earlier revision (trtol 1, before the recentring units), read from its record |
+| active supply current (uA) | 16 at tt | | 17.39 (misses) | | wake bench, whole channel at trtol 0.25, extracted core, `make typical` |
 | power-down current (uA) | 2 | 0.082 | 0.099 | 1.20 | sleep bench |
-| wake-up time (us) | 50 | not run | not run | not run | the wake run at trtol 0.25 was stopped for the machine's time |
+| wake-up time (us) | 50 | not run | 37.2 | not run | same wake run (VALID at 21.3 us) |
+| gate-node kick, common mode of the p-gate pair (mV) | 1 | not run | 1.38 (misses) | not run | same wake run (GPP 0.44, GPM 2.32 mV below VBP; cause not separated, signoff/pending) |
+| ring frequency after VALID (MHz) | 1 | not run | 0.673 | not run | same wake run |
 | transfer slope against s_nom (%) | +/-0.99 | not run | -1.48 (misses) | not run | transfer bench, whole channel at trtol 0.25, extracted core, `make typical` (below) |
 | transfer linearity (% FS) | 1 | not run | 0.27 | not run | same run |
 | level error against s_nom (% FS) | 2 | not run | 0.86 | not run | same run (function_typical, function) |
