@@ -351,12 +351,12 @@ revision was committed. The tt wake run was stopped after 25 CPU-minutes for the
 On the revision with the drawn core, ``make typical`` ran the five tt levels and the wake run
 together, one thread each, at a lower priority while a clean-clone CI ran for its first 40 minutes
 (load 13 to 15 on 8 cores) and the crossed-corner testbenches used the two spare cores after it.
-The five levels finished in 3 h 8 min of wall time at 169.4 to 173.0 CPU-minutes each, 1.76 GB
+The five levels finished in 3 h 11 min of wall time at 169.4 to 173.0 CPU-minutes each, 1.76 GB
 each, 17 s of set-up and 5.5 Newton iterations a time point. A transfer level at trtol 0.25 thus
 costs about 1.47 times a level at trtol 1 (117 CPU-minutes), more than the 30% first estimated,
 part of it from the extracted core's capacitors. The wake run is slower again (below).
 
 The wake run of the same ``make typical`` took 200.9 CPU-minutes (1.75 GB, 5.5 Newton iterations a
-time point), 16% more than a transfer level, and finished 3 h 44 min after its start. It ran at the
+time point), 16% more than a transfer level, and finished 3 h 39 min after its start. It ran at the
 lower priority for its first three hours and at a raised one after the levels finished, while the
 second clean-clone CI ran.
