@@ -82,7 +82,7 @@ Every open row, with its reason, is in signoff/pending, which `make check` print
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the sequencer, runs the whole channel at typical (five transfer levels and the wake-up) and prints the five transfer levels' codes with the figures (about three hours on six cores at trtol 0.25) |
+| `make` | builds the netlists and the sequencer, runs the whole channel at typical (five transfer levels and the wake-up) and prints the five transfer levels' codes with the figures (about three and a half hours on six cores at trtol 0.25, 1,050 CPU-minutes in all) |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make layout` redraws the front-end core (part of `make build`), `make crossed` runs each block's
