@@ -248,7 +248,8 @@ faults that the drain-driven rings and the simulation rules create (L8 to L12).
      - RINGRST pins the first stage node to the ring supply, so the first stage's nMOS carries I0
        as the dummy load while the ring is held.
      - wake bench, row gate_kick: each gate pair's common mode against its bias 2 us after RINGRST,
-       at most 1 mV (made by `make typical`, not in CI).
+       at most 1 mV (made by `make typical`, not in CI). On the drawn core at tt it gives 1.38 mV
+       on the p pair and 0.15 mV on the n pair, so the row misses (signoff/pending).
    * - L11
      - high
      - signoff counts a command bench as one core, so three transfer benches of five runs and three
