@@ -36,7 +36,7 @@ channel's. The loop model is not built, so no figure comes from it.
 | transfer slope against s_nom (%) | +/-0.99 | not run | -1.48 (misses) | not run | transfer bench, whole channel at trtol 0.25, extracted core, `make typical` (below) |
 | transfer linearity (% FS) | 1 | not run | 0.27 | not run | same run |
 | level error against s_nom (% FS) | 2 | not run | 0.86 | not run | same run (function_typical, function) |
-| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.53 | 17.24 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
+| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.53 | 17.26 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
 | gate-node 4kTG estimate (uVrms) | budget 12 | 1.81 | 2.37 | 8.80 | noise bench, extracted core |
 | ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 45.6 | 153.8 | noise bench (frozen-state .noise estimate) |
 | reference start-up (us) | 10 | 9.60 | 8.00 | 9.57 | reference bench, extracted core as its load |
