@@ -1,12 +1,16 @@
 Corners
 =======
 
-wintone must meet its specification from 1.62 V to 1.98 V, from -40 C to 105 C and at every
-process corner of the PDK. CI judges every row at three locked corners, which stand for the typical
-part and the two ends where most rows are hardest. The same ranges also combine in other ways, and
-those crossings are run by hand, outside CI: each block's shortest testbench once at each crossing,
-to show whether a block stops working or misses a row there. Every figure on this page comes from
-the schematic (xschem netlists with estimated wire loads), not from an extracted layout.
+wintone must meet its specification from 1.62 V to 1.98 V, from -40 C to 105 C and at the typical,
+slow and fast process corners of the PDK (tt, ss and ff), to which the project holds its rows. CI
+judges every row at three locked corners, which stand for the typical part and the two ends where
+most rows are hardest. The same ranges also combine in other ways, and those crossings are run by
+hand, outside CI: each block's shortest testbench once at each crossing, to show whether a block
+stops working or misses a row there. The crossings include the skewed corners (sf and fs), which
+the specification does not bind. They are run to show where the design stops working. Every figure
+on this page comes from the schematic (xschem netlists with estimated wire loads), not from an
+extracted layout, except the channel testbench's fs_cold run, which simulates the extracted
+front-end core.
 
 VREFP and VREFM come from the host and stay at 1.0 V and 0.55 V at every corner.
 
@@ -164,7 +168,7 @@ the testbench's ngspice runs at one crossing, each on one thread, measured on a 
      - power-down current
      - 5.0 (ff_hot_rc_high)
 
-The wake and transfer testbenches are never run at the crossings.
+The channel testbench is run at fs_cold only, where it fails (see Woken channel at fs_cold).
 
 Results
 -------
@@ -226,7 +230,7 @@ the frontend before the Gm change.
      - 1.05
      - 0.80
      - 0.57 (fails)
-     - 0.77
+     - 0.77 (gate nodes set to their bias)
      - 0.54 (fails)
      - 0.93
      - 0.50 (fails)
@@ -236,7 +240,7 @@ the frontend before the Gm change.
      - 0.98
      - 0.58
      - 0.68
-     - 0.62
+     - 0.62 (gate nodes set to their bias)
      - 0.56
      - 0.74
      - 0.56
@@ -321,6 +325,11 @@ the frontend before the Gm change.
      - not planned
      - 1.21
 
+The model testbench sets the gate nodes to their bias. At fs_cold the channel woken from
+power-down never reaches that state, so its rings do not run and it does not convert there (see
+Woken channel at fs_cold below). The loop gain and ring frequency of the fs_cold column therefore
+do not describe the woken channel.
+
 Failures and their causes
 -------------------------
 
@@ -382,6 +391,25 @@ Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
     load. I0 and the ring frequency then rise with temperature, so the tail must be set for
     1 MHz at 105 C, which leaves about 0.6 MHz at -40 C. This was not simulated.
 
+Woken channel at fs_cold
+    The channel fails at fs_cold. The channel testbench ran its five levels there on the
+    mixed-level netlist with the extracted core (see Commands and netlists). The sequencer
+    released the VG reset at 13.75 us and the ring reset at 14.26 us, and from 30 us to the end
+    of the run at 55 us every phase of both rings stood at VDD (1.62 V) at every level. VALID
+    never reached half the supply (0.41 V at most), so the testbench stopped on codes captured
+    while VALID was low. That VALID figure was not traced further.
+
+    This run does not save GPP and GPM. The cause below was read from those nodes in an earlier run
+    of the woken channel at fs_cold, which is not recorded here. The rings stop because the p-gate
+    VG-reset switches do not bring GPP and GPM to VBP before the VG reset opens. In power-down VBP is pulled to VDD and the VG reset is closed, so GPP and GPM
+    start at VDD. After the wake-up VBP falls to its bias, which is highest at fs_cold (0.764 V in
+    the reference testbench's transient), and the switches (MSPP and MSPM, nfet_g5v0d10v5 with
+    the gate on VGRST and the source at VBP) are left with about 0.86 V of gate drive. That is
+    little above the thick-oxide threshold at -40 C, so they carry far too little current to
+    discharge the gate nodes within the reset. The pMOS input pair stays off and the rings do not
+    start. fs is a skewed corner, which the specification does not bind, so this is recorded as the
+    place where the design stops working and not as a fault of a locked row.
+
 Ring frequency at ff_cold
     On the netlists before the Gm change the rings ran at 1.05 MHz at ff_cold in the model, noise
     and supply testbenches, above fs/2. On the current netlists the model testbench gives
@@ -426,7 +454,9 @@ crossings where the logic testbench lost flop states at trtol 1, and gave 0 wron
 six crossings were not run for the core time (about 20 CPU-minutes each at trtol 0.25). The sleep
 testbench was run at the two ff crossings, where leakage is highest: 1.21 uA at ff_hot_rc_high
 (5.0 CPU-minutes) and 0.089 uA at ff_cold (6.3 CPU-minutes). The other crossings have slower
-transistors or a lower temperature, so they are expected to leak less; they were not run. The wake and transfer testbenches are never run at the crossings.
+transistors or a lower temperature, so they are expected to leak less; they were not run. The
+channel testbench was run at fs_cold only, for the failure described above, and at no other
+crossing.
 
 Commands and netlists
 ---------------------
@@ -442,6 +472,15 @@ ff crossings, and the pfd testbench last. It is not part of ``make check``. Its 
    signoff sim benches/crossed.toml model --corner CROSSINGS --schematic --samples 0 -j 1 --out build/crossed/model
    signoff sim benches/crossed.toml sleep --corner ff_cold,ff_hot_rc_high --schematic --samples 0 -j 2 --out build/crossed/sleep
    signoff sim benches/crossed.toml pfd --corner CROSSINGS --schematic --samples 0 -j 2 --out build/crossed/pfd
+
+The channel testbench's fs_cold run is not part of ``make crossed``. It ran the five
+mixed-level levels, 4.7 to 5.5 CPU-minutes each, on commit b5c5712 with README.md and doc/
+modified (text only), the front-end core extracted:
+
+.. code-block:: sh
+
+   WINTONE_LEVELS=all WINTONE_MIXED_ONLY=1 signoff sim benches/crossed.toml channel \
+     --corner fs_cold --samples 0 --out build/crossed/channel_fs_cold
 
 The model testbench starts two ngspice runs of its own, so it runs one crossing at a time, and
 every line holds at most two ngspice runs at once. ``--schematic`` keeps the frontend on its

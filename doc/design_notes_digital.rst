@@ -37,6 +37,14 @@ CLK edge on which the second stage lets go, two edges after PD falls. A
 every later one. The release cycles are localparams of rtl/sequencer.sv, and
 the benches read them from there.
 
+The sequencer has no power-on reset, so PD must be high while VDD comes up,
+or be pulsed high once before the first wake-up. PD is its only reset, and
+the synchronizer, counter, release flags and VALID flop come up in whatever
+state the supply ramp leaves them. A sequencer that comes up awake with VALID
+high and VGRST held keeps the clock gate closed, so the counter never
+advances and the channel never converts while PD stays low. One PD pulse
+clears that state.
+
 =========  =======  ====================================================
 cycle      edge     event
 =========  =======  ====================================================

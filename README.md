@@ -17,6 +17,11 @@ INP,INM --> frontend --IOP,IOM--> ring P, ring M --PHP[6:0],PHM[6:0]--> detector
 CLK, PD --> sequencer --> EN, BOOST, VGRST, RINGRST, PWREN, VALID     power_switch: VDD --> VDDG
 ```
 
+PD high holds the channel in power-down. When PD falls, the sequencer enables the bias and the
+logic supply, then counts CLK edges to release the gate nodes and the rings and to raise VALID once
+DP and DM carry codes (doc/design_notes_digital.rst). The sequencer has no power-on reset, so PD
+must be high while VDD comes up, or be pulsed high once before the first wake-up.
+
 ## Results
 
 The front-end core is drawn (doc/layout.rst), and every bench of signoff/wintone.toml simulates it
@@ -64,8 +69,9 @@ the first averaged code read zero (doc/design_notes_channel.rst). At ss_cold the
 and +90 mV (`signoff sim signoff/wintone.toml channel --corner CORNER`).
 
 The crossings of the specification's ranges outside the locked corners are in doc/corners.rst.
-There the reference start-up misses at six crossings and the loop gain falls below 0.6 at the four
-hot ones, because the bias holds the ring current and not the ring frequency. Both stay listed in
+There the reference start-up misses at six crossings, the loop gain falls below 0.6 at the four
+hot ones, because the bias holds the ring current and not the ring frequency, and the channel woken
+from power-down does not convert at fs_cold, a skewed corner that the specification does not bind. Both stay listed in
 signoff/pending.
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
