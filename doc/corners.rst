@@ -408,7 +408,9 @@ Woken channel at fs_cold
     little above the thick-oxide threshold at -40 C, so they carry far too little current to
     discharge the gate nodes within the reset. The pMOS input pair stays off and the rings do not
     start. fs is a skewed corner, which the specification does not bind, so this is recorded as the
-    place where the design stops working and not as a fault of a locked row.
+    place where the design stops working and not as a fault of a locked row. The change in view is a
+    pMOS switch beside each of MSPP and MSPM with its gate on VGRST_B, which keeps its drive while
+    the gate nodes sit high. It was not simulated, and the item stays open in signoff/pending.
 
 Ring frequency at ff_cold
     On the netlists before the Gm change the rings ran at 1.05 MHz at ff_cold in the model, noise

@@ -128,8 +128,8 @@ Clean-clone CI
 --------------
 
 ``bash .ci/run`` in a clean clone of this revision, with an empty HOME, on 8 cores: SIGNOFF PASS for
-frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 94.2 minutes of wall time
-and 637 CPU-minutes. The channel bench's runs in it:
+frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 30.6 minutes of wall time.
+The whole CI's CPU time was not measured. The channel bench's runs in it:
 
 .. list-table::
    :header-rows: 1
@@ -142,33 +142,33 @@ and 637 CPU-minutes. The channel bench's runs in it:
    * - tt, mixed-level, -90 / 0 / +90 mV
      - 249,281 / 240,387 / 250,859
      - 41,535 / 40,547 / 41,861
-     - 43.0 / 41.8 / 43.8
+     - 15.2 / 14.5 / 15.3
      - 0.78 / 0.79 / 0.78
    * - tt, mixed-level woken state
      - 17,012
      - 3,533
-     - 3.2
+     - 1.1
      - 0.74
    * - tt, full-transistor from the woken state
      - 142,443
      - 25,338
-     - 58.3
+     - 25.3
      - 1.69
    * - ss_cold, mixed-level, -90 / 0 mV
      - 210,793 / 199,546
      - 34,181 / 32,973
-     - 36.1 / 35.2
+     - 12.6 / 12.4
      - 0.77 / 0.78
    * - ff_hot, mixed-level, 0 / +90 mV
      - 287,449 / 290,446
      - 47,790 / 47,922
-     - 50.1 / 51.4
+     - 17.3 / 17.3
      - 0.80 / 0.78
 
-The counts repeat those of the runs by hand exactly, so the CPU time alone moves with the load:
-the levels ran at nice 5 behind the short benches, and made 14 to 18 CPU-minutes in their first 39 to 55
-minutes. The ff_hot levels ended last, about 90 minutes into CI, and the reference start-up fault ran
-after them.
+The counts repeat those of the runs by hand exactly, so the CPU time alone moves with the load.
+The previous clean-clone CI, of a6e4e1e with the same counts, took 94.2 minutes and 637
+CPU-minutes, with 41.8 to 58.3 CPU-minutes a run, on a machine that was slower or more loaded.
+The 105-minute budget is held against that run, not this one.
 
 Levels in CI
 ------------

@@ -81,7 +81,7 @@ Every open row, with its reason, is in signoff/pending, which `make check` print
 | command | what it does |
 |---|---|
 | `make` | builds the netlists, the sequencer and the co-simulated logic, runs the channel testbench's five mixed-level levels at typical and prints their codes and figures (about an hour on five cores of a loaded machine, 53 to 55 CPU-minutes a level) |
-| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 94 minutes and 637 CPU-minutes on 8 cores, doc/runtime.rst) |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 31 minutes on 8 cores, and 94 minutes on a slower or more loaded machine, doc/runtime.rst) |
 
 `make layout` redraws the front-end core (part of `make build`), `make crossed` runs each block's
 shortest bench at the crossings of doc/corners.rst, `make corners` runs the five mixed-level levels
