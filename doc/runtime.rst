@@ -127,7 +127,7 @@ inside that time-out.
 Clean-clone CI
 --------------
 
-``bash .ci/run`` in a clean clone of this revision, with an empty HOME, on 8 cores: SIGNOFF PASS for
+``bash .ci/run`` in a clean clone of 9336a3c, with an empty HOME, on 8 cores: SIGNOFF PASS for
 frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 30.6 minutes of wall time.
 The whole CI's CPU time was not measured. The channel bench's runs in it:
 
@@ -509,6 +509,12 @@ signoff counts a command bench as one core whatever it starts, so the whole-chan
 number of slots is the machine's cores or its memory in units of 2.8 GB, whichever is fewer (8 on
 8 cores and 24 GB). ``WINTONE_SLOTS`` sets another number. Each bench prints its runs' CPU minutes,
 peak memory, setup time and Newton iterations for each time point.
+
+A bench's time-out counts its wait for a slot. The sleep runs race the channel bench's levels for
+the seven slots that the full-transistor run leaves, so a sleep run can wait for a whole level.
+The clean-clone CI of 71f943d failed that way: the levels took 19 to 28 CPU-minutes on a slower
+machine, and the ss_cold sleep run had not started when its 30-minute time-out ran out. The sleep
+bench now has the channel bench's 110 minutes. Its runs take 2.8 to 4.2 CPU-minutes.
 
 A clean-clone ``bash .ci/run`` of the revision before the move to trtol 0.25 (no whole-channel wake
 or transfer run, the pfd bench at three corners) took 30 minutes of wall time and 143 CPU-minutes on
