@@ -68,7 +68,11 @@ xring_m VDDF 0 CTLM RSTM PHM0 PHM1 PHM2 PHM3 PHM4 PHM5 PHM6 SLEEP ring
 * microsecond of the ring run, and a first guess of the
 * gate nodes near their bias let it converge at every corner; the bias check below still judges it.
 vsleep SLEEP 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
-.nodeset v(xfrontend.GNP)=0.62 v(xfrontend.GNM)=0.62 v(xfrontend.GPP)=0.54 v(xfrontend.GPM)=0.54
+* The fixed guess failed at fs_cold, where VBP sits 0.22 V above it, so the control section
+* solves once, moves each guess onto the bias line that the reference gave, and solves again.
+.param gate_n_guess=0.62 gate_p_guess=0.54
+.nodeset v(xfrontend.GNP)={gate_n_guess} v(xfrontend.GNM)={gate_n_guess}
+.nodeset v(xfrontend.GPP)={gate_p_guess} v(xfrontend.GPM)={gate_p_guess}
 * The ss_cold operating point failed again after the thick-oxide gate-node devices and the
 * estimate loops below were added, and the held rings were the nodes that did not converge. A first
 * guess of their stage nodes, alternating from the reset stage, lets it converge at every corner.
@@ -143,6 +147,12 @@ xrb_m6 B_M6 VREFM 0 sky130_fd_pr__res_high_po_0p35 L=2
 
 .control
 set num_threads=1
+op
+let vbn_first = v(VBN)
+let vbp_first = v(VBP)
+alterparam gate_n_guess = $&vbn_first
+alterparam gate_p_guess = $&vbp_first
+reset
 op
 let offset = vector(4)
 let offset[0] = abs(v(xfrontend.GNP) - v(VBN))

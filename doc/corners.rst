@@ -210,7 +210,7 @@ the frontend before the Gm change.
      - 12.1
      - 11.6
      - 22.6
-     - void (operating point)
+     - 12.6
      - 16.5
      - 12.2
      - 15.8
@@ -220,7 +220,7 @@ the frontend before the Gm change.
      - 32 (fails)
      - 23 (fails)
      - 42 (fails)
-     - void (operating point)
+     - 69 (fails)
      - 218 (fails)
      - no figure
      - 159 (fails)
@@ -433,20 +433,23 @@ Detector and slice at ff_cold and sf_hot
     logic --corner tt,ss_cold,ff_hot``, 9.2 CPU-minutes for the three).
 
 Noise testbench at fs_cold
-    The testbench voids its figures because the gate nodes sit 7.2 to 7.5 mV above their bias in
-    the operating point (70.7 mV on the previous frontend). Every Newton method fails and ngspice
-    falls back to a transient operating point, which leaves all four nodes off. The circuit is not at fault: the bias
-    lines reach the values of the reference testbench's transient (VBN 0.674 V, VBP 0.764 V), and
-    the same deck with the first guess of the p gates at 0.764 V instead of 0.54 V converges at
-    once with every gate node within 0.0001 mV of its bias. VBP is highest at fs_cold (fast pMOS,
-    slow nMOS), 224 mV above the testbench's fixed guess. The smallest fix is in the testbench:
-    take each gate node's first guess from the corner's own bias instead of a fixed voltage.
+    With a fixed first guess of the gate nodes (0.54 V for the p gates) the testbench voided its
+    figures at fs_cold, because its operating point left the gate nodes 7.2 to 7.5 mV above their
+    bias (70.7 mV on the previous frontend). Every Newton method failed and ngspice fell back to a
+    transient operating point, which left all four nodes off. The circuit was not at fault: the
+    bias lines reached the values of the reference testbench's transient (VBN 0.674 V, VBP
+    0.764 V), 224 mV above the fixed guess of the p gates. benches/noise.sp now solves once, moves
+    each gate node's first guess onto the bias line that the reference gave (alterparam and
+    reset), and solves again. At fs_cold the gate nodes then sit within 0.0001 mV of their bias,
+    and the front-end input noise is 12.6 uVrms (schematic, ``signoff sim benches/crossed.toml
+    noise --corner fs_cold --schematic --samples 0``). At the locked corners the figures are
+    unchanged to the printed digits (12.22, 13.53 and 17.25 uVrms at ss_cold, tt and ff_hot on the
+    extracted core, ``signoff sim signoff/wintone.toml noise --corner CORNER``).
 
 Ring noise at every crossing
     The frozen-state estimate misses 5 uVrms wherever it prints a figure, as it does at the locked
     corners, where the row is open in signoff/pending. At ss_cold_rc_low, as at ss_cold, nine ring
-    states leave their operating point and the testbench prints no figure. At fs_cold the
-    testbench voids its figures before the ring estimate (above).
+    states leave their operating point and the testbench prints no figure.
 
 Not run
 -------
