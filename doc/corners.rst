@@ -166,7 +166,7 @@ the testbench's ngspice runs at one crossing, each on one thread, measured on a 
    * - whole channel in power-down
      - sleep
      - power-down current
-     - 5.0 (ff_hot_rc_high)
+     - 4.1 to 6.3
 
 The channel testbench is run at fs_cold only, where it fails (see Woken channel at fs_cold).
 
@@ -306,23 +306,23 @@ the frontend before the Gm change.
      - 0
    * - detectors on running rings, wrong states
      - pfd_function, 0
-     - not run
      - 0 of 111
-     - not run
+     - 0 of 111
+     - 15 of 112 (fails at trtol 0.25)
      - 0 of 112
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0 of 111
+     - 0 of 112
+     - 0 of 112
+     - 0 of 111
    * - power-down current (uA)
      - powerdown_current, at most 2
-     - not planned
+     - 0.097
      - 0.089
-     - not planned
-     - not planned
-     - not planned
-     - not planned
-     - not planned
+     - 0.073
+     - 0.126
+     - 0.075
+     - 0.609
+     - 0.068
      - 1.21
 
 The model testbench sets the gate nodes to their bias. At fs_cold the channel woken from
@@ -412,6 +412,23 @@ Woken channel at fs_cold
     pMOS switch beside each of MSPP and MSPM with its gate on VGRST_B, which keeps its drive while
     the gate nodes sit high. It was not simulated, and the item stays open in signoff/pending.
 
+Detectors at sf_cold
+    The pfd testbench gives 15 wrong states of 112 at sf_cold, all from detector 6, whose output
+    shows the ideal state less one from the sample at 2.25 us to the end of the run. Its DN flop
+    was set on the first falling edge of PHM6 after the ring release, with no rising edge. That
+    edge takes 26 ns from 90 % to 10 % of the supply (PHP6 20.6 ns), against 2.0 to 2.4 ns for
+    every later one. The first fall of PH on stages 0, 2, 4 and 6 is slow at sf_cold (20 to 27 ns):
+    in reset B sits at the reset ring supply, which the fast pMOS makes low, so the falling B kicks
+    G only to 1.01 V, 0.61 V below VDD, and the level shifter's pMOS pulls X up at about 0.3 V in
+    100 ns. A 26 ns clock edge is far beyond the transition that the standard cells are
+    characterized for. The same deck cut at 3 us and run at trtol 0.1 with a 0.2 ns step limit
+    kept the DN flop of detector 6 low through that edge, and DN never rose, so the wrong capture
+    belongs to the integration at the testbench's setting (gear, trtol 0.25, 50 ns step limit),
+    which the whole-channel runs share. The slow edge itself is the circuit's, and a
+    flop clocked by it has no margin to show. A larger kick on the first edge (the reset state of
+    B at the running ring supply, or a larger coupling capacitor) is the change in view. It was
+    not simulated, and the row stays open in signoff/pending.
+
 Ring frequency at ff_cold
     On the netlists before the Gm change the rings ran at 1.05 MHz at ff_cold in the model, noise
     and supply testbenches, above fs/2. On the current netlists the model testbench gives
@@ -454,20 +471,14 @@ Ring noise at every crossing
 Not run
 -------
 
-The pfd testbench (detectors on two running rings) was run at ff_cold and sf_hot only, the two
-crossings where the logic testbench lost flop states at trtol 1, and gave 0 wrong there. The other
-six crossings were not run for the core time (about 20 CPU-minutes each at trtol 0.25). The sleep
-testbench was run at the two ff crossings, where leakage is highest: 1.21 uA at ff_hot_rc_high
-(5.0 CPU-minutes) and 0.089 uA at ff_cold (6.3 CPU-minutes). The other crossings have slower
-transistors or a lower temperature, so they are expected to leak less; they were not run. The
-channel testbench was run at fs_cold only, for the failure described above, and at no other
-crossing.
+Every testbench of the table ran at every crossing. The channel testbench was run at fs_cold
+only, for the failure described above, and at no other crossing. The wake, transfer and
+active-current figures of the channel testbench therefore have no figure at the crossings.
 
 Commands and netlists
 ---------------------
 
-``make crossed`` runs every testbench of this page at every crossing, the sleep testbench at the two
-ff crossings, and the pfd testbench last. It is not part of ``make check``. Its command lines are:
+``make crossed`` runs every testbench of this page at every crossing, with the pfd testbench last. It is not part of ``make check``. Its command lines are:
 
 .. code-block:: sh
 
@@ -475,7 +486,7 @@ ff crossings, and the pfd testbench last. It is not part of ``make check``. Its 
      --corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high \
      --schematic --samples 0 -j 2 --out build/crossed/short
    signoff sim benches/crossed.toml model --corner CROSSINGS --schematic --samples 0 -j 1 --out build/crossed/model
-   signoff sim benches/crossed.toml sleep --corner ff_cold,ff_hot_rc_high --schematic --samples 0 -j 2 --out build/crossed/sleep
+   signoff sim benches/crossed.toml sleep --corner CROSSINGS --schematic --samples 0 -j 2 --out build/crossed/sleep
    signoff sim benches/crossed.toml pfd --corner CROSSINGS --schematic --samples 0 -j 2 --out build/crossed/pfd
 
 The channel testbench's fs_cold run is not part of ``make crossed``. It ran the five
@@ -521,9 +532,16 @@ pfd to ff_cold,sf_hot and for sleep to ff_cold.
    * - model
      - 9bb0d95
      - benches/noise.sp modified, which the model testbench does not use
-   * - noise, sleep
+   * - noise (all crossings but fs_cold), sleep (ff_hot_rc_high)
      - 6dadd97
      - clean
+   * - pfd (the six crossings other than ff_cold and sf_hot), sleep (the six crossings other than
+       ff_cold and ff_hot_rc_high)
+     - d21c89c
+     - clean
+   * - noise (fs_cold)
+     - d21c89c
+     - benches/noise.sp modified, committed as 63c70ba
 
 The frontend schematic has carried no estimated wire load since its core was drawn (dac5cfb). The
 other blocks keep theirs (spice/wire_loads.spice).
