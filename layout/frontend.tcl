@@ -344,7 +344,7 @@ set gate_space 0.055
 set end_space 0.06
 set contact 0.17
 
-proc strip {x y items {draw 1}} {
+proc strip {x y items {draw 1} {type n}} {
     global gate_space end_space contact
     set contacts {}
     set gates {}
@@ -356,7 +356,7 @@ proc strip {x y items {draw 1}} {
             set y1 [expr {$y - $w / 2.0}]
             set y2 [expr {$y + $w / 2.0}]
             if {$draw} {
-                rect mvnfet $x $y1 [expr {$x + $l}] $y2
+                rect mv${type}fet $x $y1 [expr {$x + $l}] $y2
                 rect poly $x [expr {$y1 - 0.13}] [expr {$x + $l}] $y1
                 rect poly $x $y2 [expr {$x + $l}] [expr {$y2 + 0.13}]
             }
@@ -371,8 +371,8 @@ proc strip {x y items {draw 1}} {
         set xc [expr {$x + ($i == 0 ? $end_space : $gate_space) + $contact / 2.0}]
         set x2 [expr {$xc + $contact / 2.0 + ($i == $count - 1 ? $end_space : $gate_space)}]
         if {$draw} {
-            rect mvndiff $x [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-            centred mvndiffc $xc $y $contact $contact
+            rect mv${type}diff $x [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+            centred mv${type}diffc $xc $y $contact $contact
         }
         lappend contacts [list [lindex $item 1] $xc $w]
         set x $x2
@@ -475,6 +475,44 @@ proc isolated_block {x0 type bias} {
     return [list [expr {$x1 - 1.85}] [expr {$x2 + 1.85}]]
 }
 
+# The pMOS halves of the p-gate reset switches share one strip, GPP | VGRST_B | VBP | VGRST_B | GPM, in
+# an n-well of their own on VBP. The well sits outside the deep n-well blocks, 4.5 um from the nearer
+# one (nwell.7), and its thick-oxide marker comes from the well itself. Returns the well's right edge.
+proc switch_well {x0} {
+    global core core_levels y_core contact switch_w switch_l
+    set items [list [list contact GPP] [list gate $switch_w $switch_l VGRST_B] [list contact VBP] \
+        [list gate $switch_w $switch_l VGRST_B] [list contact GPM]]
+    set xs [expr {$x0 + 0.5}]
+    lassign [strip $xs $y_core $items 1 p] xe contacts gates
+    set x2 [expr {$xe + 0.5}]
+    set y_tap [expr {$y_core - 1.1}]
+    set y_reset [expr {$y_core + 1.1}]
+
+    # poly contacts keep 0.235 um from p diffusion
+    set top [expr {$y_core + $switch_w / 2.0}]
+    set y_pc [expr {$top + 0.32}]
+    lassign [lindex $gates 0] - - left_x2
+    lassign [lindex $gates 1] - right_x1
+    lassign [lindex $contacts 1] - x_bias
+    rect poly [expr {$left_x2 - 0.3}] [expr {$top + 0.08}] [expr {$right_x1 + 0.3}] [expr {$top + 0.5}]
+    centred polycont $x_bias $y_pc $contact $contact
+    rect locali [expr {$x_bias - 0.085}] [expr {$y_pc - 0.165}] [expr {$x_bias + 0.085}] [expr {$y_reset + 0.165}]
+    centred viali $x_bias $y_reset $contact $contact
+    drop $core [dict get $core_levels VGRST_B] VGRST_B $x_bias $y_reset
+
+    foreach item $contacts {
+        lassign $item net xc
+        rect locali [expr {$xc - 0.165}] [expr {$y_core - 0.085}] [expr {$xc + 0.165}] [expr {$y_core + 0.085}]
+        centred viali $xc $y_core $contact $contact
+        drop $core [dict get $core_levels $net] $net $xc $y_core
+    }
+
+    rect nwell $x0 [expr {$y_core - 1.9}] $x2 [expr {$y_core + 0.8}]
+    tap mvnsub $xs $xe $y_tap
+    stack $x_bias $y_tap 1 2
+    return $x2
+}
+
 # Gm nMOS pairs common centroid between the two wells, with the dummy at the end
 set centre_x [expr {($columns + 1) * $pitch_x / 2.0}]
 set n_devices {
@@ -493,7 +531,9 @@ foreach x [list [expr {$n_x1 - 0.6}] [expr {$n_x2 + 0.6}]] {
 
 set block_gap 6.0
 set vbn_taps [isolated_block [expr {$n_x1 - $block_gap - [block_width N VBN]}] N VBN]
-set vbp_taps [isolated_block [expr {$n_x2 + $block_gap}] P VBP]
+# the P block's deep n-well starts 0.5 um inside its origin
+set switch_x2 [switch_well [expr {$n_x2 + 1.5}]]
+set vbp_taps [isolated_block [expr {$switch_x2 + 4.2}] P VBP]
 
 # Gm pMOS inputs in their own n-well on TAIL, P and M interdigitated
 set y_input [expr {$y_core + 16.6}]
