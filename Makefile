@@ -83,7 +83,7 @@ CROSSED_FLAGS := --schematic --samples 0
 
 crossed: build
 	@status=0; \
-	$(CROSSED_SIM) reference noise supply logic sequencer_cycles --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/short || status=1; \
+	$(CROSSED_SIM) reference noise supply gate_reset logic sequencer_cycles --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/short || status=1; \
 	$(CROSSED_SIM) model --corner $(CROSSED) $(CROSSED_FLAGS) -j 1 --out build/crossed/model || status=1; \
 	$(CROSSED_SIM) sleep --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/sleep || status=1; \
 	$(CROSSED_SIM) pfd --corner $(CROSSED) $(CROSSED_FLAGS) -j 2 --out build/crossed/pfd || status=1; \

@@ -325,10 +325,9 @@ the frontend before the Gm change.
      - 0.068
      - 1.21
 
-The model testbench sets the gate nodes to their bias. At fs_cold the channel woken from
-power-down never reaches that state, so its rings do not run and it does not convert there (see
-Woken channel at fs_cold below). The loop gain and ring frequency of the fs_cold column therefore
-do not describe the woken channel.
+The model testbench sets the gate nodes to their bias. At fs_cold the channel testbench does not
+convert, because the co-simulated sequencer's bridges hold the rings in power-down there (see
+Woken channel at fs_cold below), so the channel has no figure to set beside the fs_cold column.
 
 Failures and their causes
 -------------------------
@@ -392,25 +391,38 @@ Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
     1 MHz at 105 C, which leaves about 0.6 MHz at -40 C. This was not simulated.
 
 Woken channel at fs_cold
-    The channel fails at fs_cold. The channel testbench ran its five levels there on the
-    mixed-level netlist with the extracted core (see Commands and netlists). The sequencer
-    released the VG reset at 13.75 us and the ring reset at 14.26 us, and from 30 us to the end
-    of the run at 55 us every phase of both rings stood at VDD (1.62 V) at every level. VALID
-    never reached half the supply (0.41 V at most), so the testbench stopped on codes captured
-    while VALID was low. That VALID figure was not traced further.
+    The channel testbench does not convert at fs_cold, and the cause lies in the co-simulation,
+    not in the circuit. Its five mixed-level levels (extracted core, see Commands and netlists)
+    released the VG reset at 13.75 us and the ring reset at 14.26 us, and from 30 us to the end of
+    the run at 55 us every phase of both rings stood at VDD (1.62 V) at every level. VALID never
+    reached half the supply (0.41 V at most), so the testbench stopped on codes captured while
+    VALID was low.
 
-    This run does not save GPP and GPM. The cause below was read from those nodes in an earlier run
-    of the woken channel at fs_cold, which is not recorded here. The rings stop because the p-gate
-    VG-reset switches do not bring GPP and GPM to VBP before the VG reset opens. In power-down VBP is pulled to VDD and the VG reset is closed, so GPP and GPM
-    start at VDD. After the wake-up VBP falls to its bias, which is highest at fs_cold (0.764 V in
-    the reference testbench's transient), and the switches (MSPP and MSPM, nfet_g5v0d10v5 with
-    the gate on VGRST and the source at VBP) are left with about 0.86 V of gate drive. That is
-    little above the thick-oxide threshold at -40 C, so they carry far too little current to
-    discharge the gate nodes within the reset. The pMOS input pair stays off and the rings do not
-    start. fs is a skewed corner, which the specification does not bind, so this is recorded as the
-    place where the design stops working and not as a fault of a locked row. The change in view is a
-    pMOS switch beside each of MSPP and MSPM with its gate on VGRST_B, which keeps its drive while
-    the gate nodes sit high. It was not simulated, and the item stays open in signoff/pending.
+    A zero-level run of the same netlists to 24 us with the bridge and buffer nodes saved shows
+    why. Every logic 1 that the co-simulated sequencer hands to ngspice (EN, PWREN, VALID, and
+    VGRST in power-down) comes out of its bridge at 0.81 V, half the supply (cosim_output_levels
+    in signoff/pending). The buf_1 on EN resolves it high, so the reference biases normally, but
+    the buf_2 on PWREN resolves it low. PWREN_B then stays at 1.62 V, the rings are held in SLEEP,
+    and the gated logic supply VDDG sits at 0.53 V. The buf_2 on VALID resolves low as well, and
+    VALID rises on the sequencer's count alone, so its level says nothing of the loop. At the
+    VG-reset release GPP and GPM sat 6.9 mV and 2.4 mV above VBP (0.764 V). An earlier version
+    of this page blamed the p-gate reset switches for the stopped rings. That was wrong for the
+    testbench, whose power-down lasts 1 us from a zero start, so the gate nodes never reach the
+    supply.
+
+    The reset switches did fail for a part that wakes from a long power-down. There VBP and the p
+    gates sit at VDD, and MSPP and MSPM (nfet_g5v0d10v5, gate on VGRST, source at VBP) have only
+    VGRST less VBP of gate drive once VBP falls to its bias, 0.86 V at fs_cold, where MSPP
+    carries about 15 nA even 0.8 V above VBP. A deck of the reference, the extracted frontend and
+    both rings, started with GPP, GPM and VBP at the supply, left GPP and GPM 0.78 V above VBP at
+    the VG-reset release at fs_cold, and neither ring started. At tt the same deck left them
+    within 0.01 mV. Each of MSPP and MSPM now has a pfet_g5v0d10v5 beside it (MSPPB and MSPMB,
+    W = 0.42 um, L = 0.5 um, gate on VGRST_B) in an n-well of its own on VBP, which keeps its
+    drive while the gate node sits high. The gate_reset testbench (benches/gate_reset.sp) is
+    that deck, and its row holds every gate node within 1 mV of its bias line 10 ns before the
+    release. It runs in CI at the locked corners and here at every crossing (Results). The
+    channel testbench has not been run at fs_cold since, because its bridges would fail it in
+    the same way.
 
 Detectors at sf_cold
     The pfd testbench gives 15 wrong states of 112 at sf_cold, all from detector 6, whose output
@@ -482,7 +494,7 @@ Commands and netlists
 
 .. code-block:: sh
 
-   signoff sim benches/crossed.toml reference noise supply logic sequencer_cycles \
+   signoff sim benches/crossed.toml reference noise supply gate_reset logic sequencer_cycles \
      --corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high \
      --schematic --samples 0 -j 2 --out build/crossed/short
    signoff sim benches/crossed.toml model --corner CROSSINGS --schematic --samples 0 -j 1 --out build/crossed/model

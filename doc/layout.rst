@@ -12,6 +12,9 @@ metal in the top cell. ``make layout`` runs it headless from an empty ``build/la
 .. image:: layout.png
    :width: 100%
 
+The picture shows the core before MSPPB and MSPMB were drawn (see Pseudoresistors and reset
+switches) and has not been made again.
+
 Floorplan
 ---------
 
@@ -30,8 +33,8 @@ gate nodes with VSS lines between them, and above those the transistors sit in t
        between them and the transistors
    * - core row
      - the n-gate pseudoresistors and reset switches in a deep n-well on the left, the Gm nMOS
-       (P M M P) and MDUMMY in the middle, the p-gate pseudoresistors and switches in a second deep
-       n-well on the right
+       (P M M P) and MDUMMY in the middle, the pMOS halves of the p-gate reset switches in an n-well
+       on VBP, and the p-gate pseudoresistors and nMOS switches in a second deep n-well on the right
    * - input row
      - 32 pfet_01v8_lvt (W = 1 um, L = 4 um) in their own n-well on TAIL, ordered P M M P eight
        times, with the GPP and GPM buses and a VSS line between them below the row
@@ -149,6 +152,13 @@ on a met3 bus at each side, and each DAC and recentring line ends in its port la
 dummies have both plates joined on met4 and a met4 ring ties them to VSS through a substrate tap,
 so LVS drops them as shorted devices.
 
+The p-gate reset switches also have a pMOS half (MSPPB and MSPMB, pfet_g5v0d10v5, W = 0.42 um,
+L = 0.5 um, gate on VGRST_B), because the nMOS alone has too little gate drive to pull a gate
+node down from VDD to VBP at fs and -40 C. Both pMOS share one strip, GPP | VGRST_B | VBP |
+VGRST_B | GPM, in an n-well on VBP between MDUMMY and the p-gate block, which sits 4.5 um from
+it (nwell.7) and moved 2.55 um to the right for it. The well on VBP leaves the drain junctions at
+zero bias when the gate nodes sit at VBP, as the p-well of the nMOS switches does.
+
 Wells and taps
 --------------
 
@@ -156,7 +166,7 @@ Each pseudoresistor block is an isolated p-well in a deep n-well, which sets the
 devices' body at VBN (n gates) or VBP (p gates). A p-tap ring on the block's bias surrounds the
 strip, and an n-well ring 2 um wide with an n-tap ring on VDD encloses the deep n-well by 0.5 um
 outside and 1.5 um inside. The pMOS input row has its own n-well, tapped to TAIL along its top
-edge, and the tail row an n-well on VDD. The Gm nMOS and MDUMMY sit in the substrate, tapped to
+edge, the pMOS reset switches an n-well tapped to VBP, and the tail row an n-well on VDD. The Gm nMOS and MDUMMY sit in the substrate, tapped to
 VSS along the top of the row, and only VSS taps the substrate.
 
 Wiring
@@ -228,17 +238,17 @@ Verification
    * - DRC (KLayout deck and Magic full rules)
      - no violation
    * - LVS
-     - 280 devices and 47 ports match
+     - 282 devices and 47 ports match
    * - extracted wiring capacitance, whole core
-     - 2366 fF
-   * - gate node capacitance at tt, 10 kHz (GNP, GPP, GNM, GPM)
+     - 2373 fF
+   * - gate node capacitance at tt, 10 kHz (GNP, GPP, GNM, GPM), before MSPPB and MSPMB
      - 2133, 2185, 2140, 2180 fF
    * - planted fault (frontend_dac_unit)
      - caught by LVS
    * - core_noise (limit 30 uVrms) at tt, ss_cold, ff_hot
-     - 13.53, 12.22, 17.26 uVrms
+     - 13.63, 12.29, 17.44 uVrms
 
-.. list-table:: Extracted wiring capacitance of each gate node (fF)
+.. list-table:: Extracted wiring capacitance of each gate node before MSPPB and MSPMB (fF)
    :header-rows: 1
 
    * - to
@@ -273,7 +283,9 @@ Verification
      - 224.2
 
 DRC, LVS, the wiring figure, core_noise and the fault come from ``signoff run
-signoff/frontend.toml -j 2``. The split of each gate node's wiring sums the coupling capacitors of
+signoff/frontend.toml -j 1`` with MSPPB and MSPMB drawn (SIGNOFF PASS, 453 s). The pMOS switches
+added 1.7 fF of wiring to GPP and 2.4 fF to GPM (232.7 and 226.6 fF in all). The gate node
+capacitances and the split below were read before they were drawn and have not been read again. The split of each gate node's wiring sums the coupling capacitors of
 its netlist (``build/signoff/frontend/netlists/frontend.spice``). A node's own bottom-plate nets
 are INP, A_P0 to B_P6 and R_P0 to R_P3 for GNP and GPP, and the M nets for GNM and GPM. Between
 gate nodes, GNP to GPP gives 11.1 fF, GPP to GNM 11.1 fF, GNM to GPM 10.6 fF and GPP to GPM
