@@ -176,9 +176,13 @@ Results
 The table gives each figure that has a row, and the model testbench's bias figures, at every
 crossing. A figure outside its row's limit is marked "(fails)". The ring frequency row is judged on
 the wake testbench, so the model testbench's ring frequency is held to its limit here only as a
-guide. Every figure of the table comes from the current frontend schematic (see Commands and
-netlists); the reference and supply rows were run again on it after the first pass, which had used
-the frontend before the Gm change.
+guide. The reference, noise, supply and gate_reset rows come from the current netlists on the
+frontend schematic, and the gate_reset figure at fs_cold also from the extracted core (see Commands
+and netlists). The model rows (loop gain to Gm) and the logic, sequencer, pfd and sleep rows were
+made before the reference's change for the crossings and before MSPPB and MSPMB. Neither change
+moves a bias line (VBN, VBP, VBT and the trim bias agree within 0.02 mV and 0.1 % at tt, ss_cold
+and ff_hot), and the pMOS switches add 1.7 fF and 2.4 fF to GPP and GPM, so the model figures are
+expected to move by well under 1 %. They have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -196,34 +200,34 @@ the frontend before the Gm change.
      - ff_hot_rc_high
    * - reference start-up (us)
      - reference_startup, at most 10
-     - 10.1 (fails)
-     - 8.0
-     - 10.5 (fails)
-     - 12.3 (fails)
-     - 19.9 (fails)
-     - 13.7 (fails)
-     - 9.2
-     - 10.9 (fails)
+     - 9.68
+     - 8.00
+     - 8.57
+     - 9.29
+     - 10.09 (fails)
+     - 10.30 (fails)
+     - 8.38
+     - 9.39
    * - front-end input noise (uVrms)
      - input_noise, at most 30
-     - 15.9
-     - 12.1
-     - 11.6
-     - 22.6
-     - 12.6
-     - 16.5
+     - 16.0
      - 12.2
-     - 15.8
+     - 11.7
+     - 22.7
+     - 12.7
+     - 16.7
+     - 12.3
+     - 15.9
    * - ring noise (uVrms)
      - ring_noise, at most 5
-     - 72 (fails)
+     - 73 (fails)
      - 32 (fails)
-     - 23 (fails)
-     - 42 (fails)
-     - 69 (fails)
+     - 24 (fails)
+     - 43 (fails)
+     - no figure
      - 218 (fails)
      - no figure
-     - 159 (fails)
+     - 160 (fails)
    * - loop gain
      - loop_gain, 0.6 to 1.1
      - 0.44 (fails)
@@ -278,12 +282,22 @@ the frontend before the Gm change.
      - supply_move, at least 0.7
      - 0.900
      - 0.874
-     - 0.872
-     - 0.906
-     - 0.871
-     - 0.889
      - 0.873
-     - 0.905
+     - 0.909
+     - 0.872
+     - 0.884
+     - 0.867
+     - 0.896
+   * - gate nodes against their bias at the VG-reset release, from a long power-down (mV)
+     - gate_reset, at most 1
+     - 0.008
+     - 0.001
+     - 0.001
+     - 0.004
+     - 6.08 (fails; 8.51 on the extracted core)
+     - 0.022
+     - 0.031
+     - 0.008
    * - detector and slice, wrong checks of 700
      - logic_function, 0
      - 0
@@ -335,35 +349,29 @@ Failures and their causes
 No circuit was changed for these runs. Each cause below was found from the testbench's own deck
 with more nodes written out, or from an operating point of the block alone at the crossing.
 
-Reference start-up at ss_hot, sf_cold, sf_hot, fs_cold, fs_hot and ff_hot_rc_high
-    On the current frontend the start-up misses at six crossings: 10.1 us at ss_hot, 10.5 at
-    sf_cold, 12.3 at sf_hot, 19.9 at fs_cold, 13.7 at fs_hot and 10.9 at ff_hot_rc_high. On the
-    frontend before the Gm change it had missed at the first five (14.0, 10.5, 13.7, 18.2 and
-    12.0 us) and met 9.9 us at ff_hot_rc_high; the gate-node load changed with the Gm, so the times
-    move both ways. VBP settles last at all six misses of the current run (on the enable step at
-    sf_cold, fs_hot and ff_hot_rc_high, on the supply ramp at ss_hot, sf_hot and fs_cold). The
-    analysis below was made on the first pass.
+Reference start-up at fs_cold and fs_hot
+    Before the change below, the start-up missed 10 us at six crossings: 10.1 us at ss_hot, 10.5
+    at sf_cold, 12.3 at sf_hot, 19.9 at fs_cold, 13.7 at fs_hot and 10.9 at ff_hot_rc_high, with
+    VBP settling last at all six. Three causes were found. At fs_cold the VBP boost switch XMN8BS
+    (nfet_01v8) sat in weak inversion, with a threshold of 0.957 V against 0.84 V of gate drive,
+    and limited the boost replicas' current, so VBP sat 45 mV low under BOOST. At the skewed
+    corners VTB, which sets VBP during BOOST, does not track VT: its 28 sources, 20-unit stack and
+    9 replicas follow the mismatch between the pMOS and nMOS copies about seven times more weakly
+    than the VT branch does, which leaves VBP 5 to 7 mV off under BOOST. At ss_hot, on the supply
+    ramp, the core settles slowly after its start-up overshoot and VT lags it.
 
-    On the first pass VBP was the last line into its 2 mV band at all five. At fs_cold the boost path itself holds
-    VBP 78 mV below its final value. The boost replicas (XMP8B, nine pfet_01v8_lvt units on VTB)
-    reach VBP through the nMOS switch XMN8BS (nfet_01v8, W = 1 um, L = 0.15 um, gate on BOOST).
-    Its source sits at VBP, which is highest at fs_cold (0.76 V), so at 1.62 V and -40 C it has
-    little gate drive left and drops 98 mV while it carries their 1.4 uA. The normal VBP replicas
-    (XMP8_0 to XMP8_2) then carry 201 nA each instead of 165 nA and starve the VT stack (XMN7A and
-    XMN7B carry 58 nA instead of one unit), so VT sits 64 mV low while BOOST is high. When BOOST
-    falls, VT and VBP recover with a time constant of 2.7 us, set by the capacitance on VT and the
-    single unit of current in its stack, and VBP enters its band 18 us after the enable.
-
-    At ss_hot the boost path holds VBN and VBP within 3 to 4 mV, but the core carries only 109 nA
-    (146 nA at ss_cold, from an operating point of the reference alone), and VT recovers with a
-    time constant of 5 to 6.5 us, so both lines settle late. sf_cold, sf_hot and fs_hot also settle
-    late on VBP. Their waveforms were not taken apart.
-
-    The smallest fix is a pfet_01v8 of the same size in parallel with XMN8BS, its gate on BOOST_B
-    (a transmission gate), which has about 0.85 V of gate drive at VBP of 0.8 V. The two halves
-    inject charge of opposite sign when BOOST falls, so the kick that set the narrow switch
-    (doc/design_notes_analog.rst) need not grow. More current through the VT stack would shorten
-    its recovery at ss_hot. Neither change was simulated.
+    The VT branch is now three copies of its unit (12 sources on PB, a stack of three units, nine
+    replicas and nine sinks), so every bias line keeps its value and VT recovers about three
+    times faster after BOOST falls. XMN8BS is an nfet_01v8_lvt of the same size. A minimum pfet_01v8
+    (MPVTB, gate on BOOST_B) ties VT to VTB while BOOST is high, so VT settles with the boost lines.
+    The reference draws 1.2 uA more while enabled (2.49 uA at tt). ss_hot, sf_cold, sf_hot and
+    ff_hot_rc_high now start within 9.7 us, and the locked corners keep their figures (8.00, 9.58
+    and 9.11 us at tt, ss_cold and ff_hot on the extracted core). fs_hot still misses at 10.30 us,
+    from the offset of VTB against VT, and fs_cold at 10.09 us on the enable step, because VBP now
+    also discharges the p gates through MSPPB and MSPMB from the supply. The trims tried are in
+    doc/design_notes_analog.rst (Start-up at the crossings). ss_hot and fs_hot moved in opposite
+    directions under every one of them, so a VTB that tracks VT at the skewed corners is the
+    change in view.
 
 Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
     The loop gain misses its 0.6 bound at all four hot crossings: 0.44 at ss_hot, 0.57 at
@@ -424,6 +432,18 @@ Woken channel at fs_cold
     channel testbench has not been run at fs_cold since, because its bridges would fail it in
     the same way.
 
+Gate reset at fs_cold
+    The gate_reset testbench reads 8.51 mV at fs_cold on the extracted core (6.08 mV on the
+    schematic), against the 1 mV of its row. 10 ns before the VG-reset release VBP is still
+    2.3 mV above its final value (0.7665 V against 0.7642 V) and both p gates sit 8.5 mV above
+    VBP, while the n gates are within 0.3 mV of VBN. On the reference before its change for the
+    crossings a first draft of the testbench read 0.22 mV there (``signoff sim benches/crossed.toml
+    gate_reset --corner fs_cold --samples 0``, extracted core, on b1bd13e). That draft stopped at
+    20 us, where its ring measure found too few edges, so the figure was read from its log. The
+    difference points to the reference's change leaving VBP slower to settle under the load of the p
+    gates at fs_cold. The waveforms were not taken apart. fs is a skewed corner, the other crossings
+    and the locked corners read 0.05 mV or less, and the item stays open in signoff/pending.
+
 Detectors at sf_cold
     The pfd testbench gives 15 wrong states of 112 at sf_cold, all from detector 6, whose output
     shows the ideal state less one from the sample at 2.25 us to the end of the run. Its DN flop
@@ -470,15 +490,16 @@ Noise testbench at fs_cold
     0.764 V), 224 mV above the fixed guess of the p gates. benches/noise.sp now solves once, moves
     each gate node's first guess onto the bias line that the reference gave (alterparam and
     reset), and solves again. At fs_cold the gate nodes then sit within 0.0001 mV of their bias,
-    and the front-end input noise is 12.6 uVrms (schematic, ``signoff sim benches/crossed.toml
+    and the front-end input noise is 12.6 uVrms (12.7 uVrms since MSPPB and MSPMB; schematic, ``signoff sim benches/crossed.toml
     noise --corner fs_cold --schematic --samples 0``). At the locked corners the figures are
     unchanged to the printed digits (12.22, 13.53 and 17.25 uVrms at ss_cold, tt and ff_hot on the
     extracted core, ``signoff sim signoff/wintone.toml noise --corner CORNER``).
 
 Ring noise at every crossing
     The frozen-state estimate misses 5 uVrms wherever it prints a figure, as it does at the locked
-    corners, where the row is open in signoff/pending. At ss_cold_rc_low, as at ss_cold, nine ring
-    states leave their operating point and the testbench prints no figure.
+    corners, where the row is open in signoff/pending. At ss_cold_rc_low, as at ss_cold, ring
+    states leave their operating point and the testbench prints no figure, and at fs_cold one
+    state does.
 
 Not run
 -------
@@ -551,9 +572,12 @@ pfd to ff_cold,sf_hot and for sleep to ff_cold.
        ff_cold and ff_hot_rc_high)
      - d21c89c
      - clean
-   * - noise (fs_cold)
+   * - noise (fs_cold, first figure 12.6 uVrms, replaced)
      - d21c89c
      - benches/noise.sp modified, committed as 63c70ba
+   * - reference, noise, supply, gate_reset (all crossings)
+     - 8da6c50
+     - clean. gate_reset at fs_cold on the extracted core ran on 6c43a7e (text changes only).
 
 The frontend schematic has carried no estimated wire load since its core was drawn (dac5cfb). The
 other blocks keep theirs (spice/wire_loads.spice).

@@ -433,3 +433,81 @@ signoff/wintone.toml model --corner ss_cold,tt,ff_hot --samples 0 -j 1 --schemat
 8 us, gives a supply_ring_ratio of 0.869 at ss_cold and 0.894 at tt (``signoff sim
 signoff/wintone.toml supply --corner ss_cold,tt,ff_hot -j 1``). The ff_hot run was stopped
 unfinished.
+
+Start-up at the crossings
+-------------------------
+
+Outside the locked corners the start-up missed 10 us at six crossings of the specification's
+ranges (doc/corners.rst), 10.1 us at ss_hot to 19.9 us at fs_cold, with VBP last at all six. At
+fs_cold XMN8BS (nfet_01v8) sat in weak inversion, its threshold 0.957 V against 0.84 V of gate
+drive, and held VBP 45 mV low under BOOST. At the skewed corners VTB does not track VT, because
+its branch follows the mismatch between the pMOS and nMOS copies about seven times more weakly
+than the VT branch does, and VBP sat 5 to 7 mV off under BOOST. At ss_hot the core settles slowly
+after its start-up overshoot on the supply ramp and VT lags it. The pMOS beside XMN8BS that the
+first analysis proposed does not conduct at fs_cold either, where a slow pMOS has 0.72 V of gate
+drive.
+
+The VT branch is now three copies of its unit, XMN8BS is an nfet_01v8_lvt, and MPVTB ties VT to
+VTB while BOOST is high. Every bias line keeps its value (VBN, VBT and the trim bias identical, VBP
+within 0.02 mV at tt, ss_cold and ff_hot), and the enabled reference current rises from 1.26 uA to
+2.49 uA at tt. In power-down the six new sinks leak with VBP parked at VDD, 2.30 nA at ff_hot
+against 0.96 nA before. The planted start-up fault still keeps the reference off.
+
+.. list-table:: Start-up (us), crossings on the schematic and locked corners on the extracted core
+   :header-rows: 1
+
+   * - attempt
+     - fs_cold
+     - sf_hot
+     - others
+   * - pMOS beside XMN8BS, VT branch times three
+     - 15.1
+     - 9.67
+     -
+   * - boost replicas' gate sensed at VBP through a small switch
+     - 15.05
+     -
+     -
+   * - boost branch as a scaled copy of the VT branch (12 sources, 3-unit stack)
+     - 15.24
+     - 14.59
+     - slews too slowly
+   * - the same with 28 sources, 7-unit stack, 21 replicas
+     - 13.82
+     - 13.70
+     - ss_hot 15.3, fs_hot 12.6
+   * - lvt XMN8BS only
+     - 13.42
+     - 12.31
+     -
+   * - VT branch times three only
+     - 11.99
+     - 9.27
+     - ss_hot 10.27, fs_hot 9.93
+   * - lvt XMN8BS, VT branch times two
+     - 8.55
+     - 9.90
+     - ss_hot 9.70, fs_hot 11.02
+   * - lvt XMN8BS, VT branch times three
+     - 8.51
+     - 9.27
+     - ss_hot 10.18, fs_hot 9.98
+   * - the same with MPVTB (used)
+     - 8.51
+     - 9.29
+     - ss_hot 9.68, fs_hot 10.30
+   * - MPVTB, VT branch times four
+     -
+     -
+     - ss_hot 10.48, fs_hot 9.67
+   * - MPVTB, VTB stack of 21
+     -
+     -
+     - ss_hot 11.23, fs_hot 9.05
+
+These runs loaded the reference with the frontend before MSPPB and MSPMB (``signoff sim
+benches/crossed.toml reference --corner CORNER --schematic --samples 0``). With them, fs_cold
+reads 10.09 us on the enable step, because VBP then discharges the p gates from the supply as
+well, and the other crossings keep the figures of the used row within 0.01 us. ss_hot and fs_hot
+move in opposite directions under every trim, so fs_hot stays at 10.30 us until VTB tracks VT
+at the skewed corners.
