@@ -127,9 +127,9 @@ inside that time-out.
 Clean-clone CI
 --------------
 
-``bash .ci/run`` in a clean clone of 9336a3c, with an empty HOME, on 8 cores: SIGNOFF PASS for
-frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 30.6 minutes of wall time.
-The whole CI's CPU time was not measured. The channel bench's runs in it:
+``bash .ci/run`` in a clean clone of 0044f71, with an empty HOME, on 8 cores: SIGNOFF PASS for
+frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 84.8 minutes of wall time
+(22:01:39 to 23:26:26). The whole CI's CPU time was not measured. The channel bench's runs in it:
 
 .. list-table::
    :header-rows: 1
@@ -140,35 +140,38 @@ The whole CI's CPU time was not measured. The channel bench's runs in it:
      - CPU (minutes)
      - memory (GB)
    * - tt, mixed-level, -90 / 0 / +90 mV
-     - 249,281 / 240,387 / 250,859
-     - 41,535 / 40,547 / 41,861
-     - 15.2 / 14.5 / 15.3
-     - 0.78 / 0.79 / 0.78
+     - 248,784 / 241,284 / 252,134
+     - 41,493 / 40,645 / 41,984
+     - 43.4 / 40.8 / 42.8
+     - 0.79 / 0.80 / 0.79
    * - tt, mixed-level woken state
-     - 17,012
+     - 17,114
      - 3,533
-     - 1.1
-     - 0.74
+     - 2.5
+     - 0.76
    * - tt, full-transistor from the woken state
-     - 142,443
-     - 25,338
-     - 25.3
-     - 1.69
+     - 139,403
+     - 24,888
+     - 56.8
+     - 1.71
    * - ss_cold, mixed-level, -90 / 0 mV
-     - 210,793 / 199,546
-     - 34,181 / 32,973
-     - 12.6 / 12.4
-     - 0.77 / 0.78
+     - 210,279 / 198,853
+     - 34,136 / 32,957
+     - 35.9 / 34.1
+     - 0.79 / 0.79
    * - ff_hot, mixed-level, 0 / +90 mV
-     - 287,449 / 290,446
-     - 47,790 / 47,922
-     - 17.3 / 17.3
-     - 0.80 / 0.78
+     - 290,589 / 294,266
+     - 47,527 / 48,031
+     - 49.5 / 48.9
+     - 0.81 / 0.80
 
-The counts repeat those of the runs by hand exactly, so the CPU time alone moves with the load.
-The previous clean-clone CI, of a6e4e1e with the same counts, took 94.2 minutes and 637
-CPU-minutes, with 41.8 to 58.3 CPU-minutes a run, on a machine that was slower or more loaded.
-The 105-minute budget is held against that run, not this one.
+The counts are within 1.5 % of those of 9336a3c's CI, whose netlists had neither the reference's
+change for the crossings nor the pMOS halves of the p-gate reset switches, but each run took 2.3
+to 2.9 times its CPU time there (15.2 / 14.5 / 15.3 CPU-minutes at tt, 25.3 for the full run). The
+machine was slower or more loaded, so the cost lies in the machine and not in the netlists. The
+clean-clone CI of a6e4e1e, with the same counts, took 94.2 minutes and 637 CPU-minutes, with 41.8
+to 58.3 CPU-minutes a run. The 105-minute budget is held against that run. The channel bench's
+110-minute time-out left about 25 minutes in this one, whose last level ended within its 84.8 minutes.
 
 Levels in CI
 ------------

@@ -30,28 +30,29 @@ switch and sequencer are simulated from their schematics with estimated wire loa
 whole-channel rows come from the channel bench: its levels run on the mixed-level netlist (every
 analog block as kit transistors, the sequencer, detector and DAC logic as gate-level Verilog in
 Icarus), and the active current from its full-transistor run at tt. Unless the source column says
-otherwise, the figures come from `signoff sim signoff/wintone.toml BENCH --corner CORNER` on this
-revision, which CI's `signoff run` repeats. The loop model is not built, so no figure comes from
+otherwise, the figures come from the clean-clone CI of 0044f71, whose sources this revision keeps (`bash .ci/run`, whose
+`signoff run` makes the same runs as `signoff sim signoff/wintone.toml BENCH --corner CORNER`). The loop model is not built, so no figure comes from
 it.
 
 | row | limit | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|---|
-| active supply current (uA) | 16 at tt | | 7.77 | | channel bench, full-transistor run from the woken channel's state at cycle 23, 16 cycles after VALID: VDD 6.40, VREFP 1.31 and the transistor sequencer's 0.054 |
-| power-down current (uA) | 2 | 0.084 | 0.100 | 0.319 | sleep bench, all transistors |
+| active supply current (uA) | 16 at tt | | 9.00 | | channel bench, full-transistor run from the woken channel's state at cycle 23, 16 cycles after VALID: VDD 7.57 (reference 2.49), VREFP 1.38 and the transistor sequencer's 0.054 |
+| power-down current (uA) | 2 | 0.058 | 0.073 | 0.299 | sleep bench, all transistors |
 | wake-up time (us) | 50 | 36.75 | 36.75 | 36.75 | channel bench, zero level, mixed-level (VALID at 21.0 us) |
-| gate kick across the VG-reset release, p pair (mV) | 1 | -1.96 (misses) | -1.28 (misses) | -0.34 | channel bench, zero level, mixed-level; the ring-release kick is 0.03, 0.29 and 0.43 mV |
-| ring frequency after VALID (MHz) | 1 | 0.462 | 0.679 | 0.910 | channel bench, zero level, mixed-level |
+| gate kick across the VG-reset release, p pair (mV) | 1 | -0.94 | -1.14 (misses) | -1.30 (misses) | channel bench, zero level, mixed-level; the ring-release kick is 0.12, -0.12 and -0.05 mV |
+| ring frequency after VALID (MHz) | 1 | 0.462 | 0.680 | 0.911 | channel bench, zero level, mixed-level |
 | transfer slope against s_nom (%) | +/-0.99 | no five-level run | 0.00 | no five-level run | `make typical`, five mixed-level levels |
 | transfer linearity (% FS) | 1 | | 0.078 | | same run |
-| level error against s_nom (% FS) | 2 | 0.078 | 0.12 | 0.078 | channel bench (CI's levels: -90 and 0 mV at ss_cold, -90, 0 and +90 mV at tt, 0 and +90 mV at ff_hot) |
-| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.22 | 13.54 | 17.26 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
-| ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 46.0 | 154.5 | noise bench (frozen-state .noise estimate) |
-| reference start-up (us) | 10 | 9.60 | 8.00 | 9.57 | reference bench, extracted core as its load |
-| loop gain | 0.6 to 1.1 | 0.625 | 0.669 | 0.676 | model bench (block runs), extracted core |
-| ring frequency (MHz) | below 1 | 0.461 | 0.680 | 0.914 | model bench (block runs) |
-| block slope against s_nom (%) | +/-0.99 | -0.87 | -0.59 | -0.56 | model bench, extracted core |
-| offset against the trim range, nominal part (nA) | 100 | 23.8 | 26.8 | 28.2 | model bench, extracted core (layout asymmetry) |
-| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.869 | 0.898 | 0.903 | supply bench, extracted core |
+| level error against s_nom (% FS) | 2 | 0.117 | 0.469 | 0.117 | channel bench (CI's levels: -90 and 0 mV at ss_cold, -90, 0 and +90 mV at tt, 0 and +90 mV at ff_hot) |
+| front-end input noise, 100 Hz to 10 kHz (uVrms) | 30 | 12.29 | 13.63 | 17.44 | noise bench, extracted core (.noise estimate with a 4kTG estimate of the gate nodes) |
+| ring noise, 100 Hz to 10 kHz (uVrms) | 5 | no valid state | 46.0 | 154.6 | noise bench (frozen-state .noise estimate) |
+| reference start-up (us) | 10 | 9.58 | 8.00 | 9.11 | reference bench, extracted core as its load |
+| gate nodes against their bias at the VG-reset release, from a long power-down (mV) | 1 | 0.044 | 0.002 | 0.004 | gate_reset bench, extracted core |
+| loop gain | 0.6 to 1.1 | 0.624 | 0.668 | 0.676 | model bench (block runs), extracted core |
+| ring frequency (MHz) | below 1 | 0.462 | 0.680 | 0.915 | model bench (block runs) |
+| block slope against s_nom (%) | +/-0.99 | -0.86 | -0.58 | -0.55 | model bench, extracted core |
+| offset against the trim range, nominal part (nA) | 100 | 22.1 | 24.8 | 26.2 | model bench, extracted core (layout asymmetry) |
+| ring frequency with VDD moved 1.98 to 1.62 V and back, worse ratio | at least 0.7 | 0.872 | 0.896 | 0.905 | supply bench, extracted core |
 | detector and slice, wrong checks of 700 | 0 | 0 | 0 | 0 | logic bench (trtol 0.25) |
 | detectors on two running rings, wrong states of about 110 | 0 | 0 | 0 | 0 | pfd bench (trtol 0.25) |
 | sequencer release cycles off the RTL | 0 | 0 | 0 | 0 | sequencer_cycles bench (VALID at 40.5) |
@@ -59,20 +60,25 @@ it.
 | drawn core: DRC errors, LVS | 0, match | | 0, match | | `signoff run signoff/frontend.toml` |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
-The channel converts at every corner with no PFD slip. `make typical` (`WINTONE_LEVELS=all
-WINTONE_MIXED_ONLY=1 signoff sim signoff/wintone.toml channel --corner tt`) gave mean codes of
--3.703, -1.891, -0.094, +1.703 and +3.500 at -90, -45, 0, +45 and +90 mV against +/-3.6 and +/-1.8
-from s_nom, a fitted slope of 40.00 codes/V, and a peak ring phase difference of 0.60 cycles. The
-slope miss of the last revision (-1.48%) came from VALID releasing on the host's capture edge, so
-the first averaged code read zero (doc/design_notes_channel.rst). At ss_cold the channel bench gave
--3.672, -0.078 and +3.531 codes at -90, 0 and +90 mV, and at ff_hot -0.109 and +3.484 codes at 0
-and +90 mV (`signoff sim signoff/wintone.toml channel --corner CORNER`).
+The channel converts at every corner with no PFD slip. In the clean-clone CI of 0044f71 the
+channel bench gave -3.672, -0.063 and +3.500 codes at -90, 0 and +90 mV at tt, -3.672 and -0.063
+codes at -90 and 0 mV at ss_cold, and -0.125 and +3.484 codes at 0 and +90 mV at ff_hot
+(`signoff sim signoff/wintone.toml channel --corner CORNER`). `make typical` (`WINTONE_LEVELS=all
+WINTONE_MIXED_ONLY=1 signoff sim signoff/wintone.toml channel --corner tt`) has not been run since
+the reference's change for the crossings and the pMOS halves of the p-gate reset switches. Before
+them it gave mean codes of -3.703, -1.891, -0.094, +1.703 and +3.500 at -90, -45, 0, +45 and
++90 mV against +/-3.6 and +/-1.8 from s_nom, a fitted slope of 40.00 codes/V, and a peak ring
+phase difference of 0.60 cycles. The slope miss of an earlier revision (-1.48%) came from VALID
+releasing on the host's capture edge, so the first averaged code read zero
+(doc/design_notes_channel.rst).
 
-The crossings of the specification's ranges outside the locked corners are in doc/corners.rst.
-There the reference start-up misses at six crossings, the loop gain falls below 0.6 at the four
-hot ones, because the bias holds the ring current and not the ring frequency, and the channel woken
-from power-down does not convert at fs_cold, a skewed corner that the specification does not bind. Both stay listed in
-signoff/pending.
+The crossings of the specification's ranges outside the locked corners are in doc/corners.rst,
+where every block's shortest bench has run at every crossing. There the reference start-up misses
+at fs_cold and fs_hot (10.09 and 10.30 us), the gate_reset bench misses at fs_cold (8.51 mV), the
+loop gain falls below 0.6 at the four hot crossings, because the bias holds the ring current and
+not the ring frequency, one detector captures on a slow first ring edge at sf_cold, and the channel
+bench does not convert at fs_cold, where the co-simulation hands the sequencer's outputs at half
+the supply. Each stays listed in signoff/pending.
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
 
@@ -81,7 +87,7 @@ Every open row, with its reason, is in signoff/pending, which `make check` print
 | command | what it does |
 |---|---|
 | `make` | builds the netlists, the sequencer and the co-simulated logic, runs the channel testbench's five mixed-level levels at typical and prints their codes and figures (about an hour on five cores of a loaded machine, 53 to 55 CPU-minutes a level) |
-| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 31 minutes on 8 cores, and 94 minutes on a slower or more loaded machine, doc/runtime.rst) |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 31 to 94 minutes on 8 cores, 85 minutes for 0044f71, doc/runtime.rst) |
 
 `make layout` redraws the front-end core (part of `make build`), `make crossed` runs each block's
 shortest bench at the crossings of doc/corners.rst, `make corners` runs the five mixed-level levels
