@@ -159,6 +159,10 @@ the testbench's ngspice runs at one crossing, each on one thread, measured on a 
      - pfd
      - wrong sampled states against an ideal PFD
      - about 20 (19.3 at tt)
+   * - p-gate reset after a long power-down
+     - gate_reset
+     - gate nodes against their bias at the VG-reset release
+     - about 1
    * - transistor sequencer
      - sequencer_cycles
      - release cycles against the RTL
