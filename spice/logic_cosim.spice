@@ -24,11 +24,13 @@ acore [clk_d pd_d clkd_d clk_b_d php0_d php1_d php2_d php3_d php4_d php5_d php6_
 + high_b_m3_d high_b_m4_d high_b_m5_d high_b_m6_d] logic_core
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/logic_cosim.vvp"]
 
-* outputs drive their nets directly, with the bridge's 1 ns edges, but for the sequencer's
+* outputs drive their nets directly, with the bridge's 1 ns edges, but for the sequencer's, which
+* pass a kit buffer. ngspice folds node names to lower case, so no analog net may share a name with
+* a digital one (EN_D beside en_d would be one node, whose 1s come out at half the supply).
 aoutputs [en_d boost_d vgrst_d ringrst_d pwren_d valid_d up0_d up1_d up2_d up3_d up4_d up5_d up6_d
 + dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d high_a_p0_d high_a_p1_d high_a_p2_d high_a_p3_d
 + high_a_p4_d high_a_p5_d high_a_p6_d high_b_m0_d high_b_m1_d high_b_m2_d high_b_m3_d high_b_m4_d
-+ high_b_m5_d high_b_m6_d] [EN_D BOOST_D VGRST_D RINGRST_D PWREN_D VALID_D UP0 UP1 UP2 UP3 UP4 UP5 UP6 DN0 DN1
++ high_b_m5_d high_b_m6_d] [EN_A BOOST_A VGRST_A RINGRST_A PWREN_A VALID_A UP0 UP1 UP2 UP3 UP4 UP5 UP6 DN0 DN1
 + DN2 DN3 DN4 DN5 DN6 HIGH_A_P0 HIGH_A_P1 HIGH_A_P2 HIGH_A_P3 HIGH_A_P4 HIGH_A_P5 HIGH_A_P6
 + HIGH_B_M0 HIGH_B_M1 HIGH_B_M2 HIGH_B_M3 HIGH_B_M4 HIGH_B_M5 HIGH_B_M6] logic_dac
 .model logic_dac dac_bridge(out_low=0 out_high={vdd})
@@ -36,12 +38,12 @@ aoutputs [en_d boost_d vgrst_d ringrst_d pwren_d valid_d up0_d up1_d up2_d up3_d
 * The sequencer's outputs keep drivers of the strength of its own output cells, because the edge
 * of VGRST and RINGRST sets the charge that their release puts on the floating gates. They switch
 * a few times a run, so they cost the transient nothing.
-xen EN_D VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
-xboost BOOST_D VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_1
-xvgrst VGRST_D VSS VSS VDD VDD VGRST sky130_fd_sc_hd__buf_1
-xringrst RINGRST_D VSS VSS VDD VDD RINGRST sky130_fd_sc_hd__buf_1
-xpwren PWREN_D VSS VSS VDD VDD PWREN sky130_fd_sc_hd__buf_2
-xvalid VALID_D VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
+xen EN_A VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
+xboost BOOST_A VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_1
+xvgrst VGRST_A VSS VSS VDD VDD VGRST sky130_fd_sc_hd__buf_1
+xringrst RINGRST_A VSS VSS VDD VDD RINGRST sky130_fd_sc_hd__buf_1
+xpwren PWREN_A VSS VSS VDD VDD PWREN sky130_fd_sc_hd__buf_2
+xvalid VALID_A VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
 
 * loads of the replaced cells: input pins from the tt Liberty of sky130_fd_sc_hd, and the wire loads
 * of detector.sch and dac_logic.sch, which the Verilog leaves out

@@ -16,14 +16,15 @@ ainputs [CLK_IN PD_IN] [clk_d pd_d] sequencer_adc
 acore [clk_d pd_d] [en_d boost_d vgrst_d ringrst_d pwren_d valid_d] sequencer_core
 .model sequencer_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
-aoutputs [en_d boost_d vgrst_d ringrst_d pwren_d valid_d] [EN_D BOOST_D VGRST_D RINGRST_D PWREN_D VALID_D] sequencer_dac
+* ngspice folds node names to lower case, so the analog side takes names of its own
+aoutputs [en_d boost_d vgrst_d ringrst_d pwren_d valid_d] [EN_A BOOST_A VGRST_A RINGRST_A PWREN_A VALID_A] sequencer_dac
 .model sequencer_dac dac_bridge(out_low=0 out_high={vdd})
 
 * output drivers of about the strength of the netlist's own output cells
-xen EN_D VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
-xboost BOOST_D VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_1
-xvgrst VGRST_D VSS VSS VDD VDD VGRST sky130_fd_sc_hd__buf_1
-xringrst RINGRST_D VSS VSS VDD VDD RINGRST sky130_fd_sc_hd__buf_1
-xpwren PWREN_D VSS VSS VDD VDD PWREN sky130_fd_sc_hd__buf_2
-xvalid VALID_D VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
+xen EN_A VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
+xboost BOOST_A VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_1
+xvgrst VGRST_A VSS VSS VDD VDD VGRST sky130_fd_sc_hd__buf_1
+xringrst RINGRST_A VSS VSS VDD VDD RINGRST sky130_fd_sc_hd__buf_1
+xpwren PWREN_A VSS VSS VDD VDD PWREN sky130_fd_sc_hd__buf_2
+xvalid VALID_A VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
 .ends sequencer_cosim
