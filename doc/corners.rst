@@ -172,7 +172,8 @@ the testbench's ngspice runs at one crossing, each on one thread, measured on a 
      - power-down current
      - 4.1 to 6.3
 
-The channel testbench is run at fs_cold only, where it fails (see Woken channel at fs_cold).
+The channel testbench is run at fs_cold only, where it failed before its bridges were mended (see
+Woken channel at fs_cold).
 
 Results
 -------
@@ -343,9 +344,46 @@ expected to move by well under 1 %. They have not been run again.
      - 0.068
      - 1.21
 
-The model testbench sets the gate nodes to their bias. At fs_cold the channel testbench does not
-convert, because the co-simulated sequencer's bridges hold the rings in power-down there (see
-Woken channel at fs_cold below), so the channel has no figure to set beside the fs_cold column.
+The model testbench sets the gate nodes to their bias. The channel testbench ran its five
+mixed-level levels at fs_cold (extracted front-end core, the logic in Icarus, see Commands and
+netlists), and every row that it judges there is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row and limit
+     - fs_cold
+   * - codes at -90, -45, 0, +45 and +90 mV
+     - no row
+     - -3.672, -1.875, -0.094, +1.719, +3.531, no slip
+   * - fitted slope against 40.00 codes/V (%)
+     - transfer_slope, within 0.99
+     - 0.00
+   * - linearity (% FS)
+     - transfer_linearity, at most 1
+     - 0.195
+   * - level error (% FS)
+     - function, at most 2
+     - 0.313
+   * - wake-up time (us)
+     - wakeup_time, at most 50
+     - 36.7
+   * - ring frequency (MHz)
+     - ring_frequency, at most 1
+     - 0.621
+   * - VG-reset kick of the p pair (mV)
+     - gate_kick, at most 1
+     - 0.740
+   * - p gates above VBP at the VG-reset release (mV)
+     - no row
+     - 7.40
+
+The zero level draws 6.23 uA from VDD (2.67 uA reference, 2.42 uA frontend, 0.12 uA in each ring's
+level shifters, 0.13 uA of VDD logic and 0.77 uA through the header) and 1.35 uA from VREFP, on the
+mixed-level netlist, whose detectors and DAC logic run in Icarus and draw nothing. The five levels
+took 28.6 to 30.2 CPU-minutes each, 232,049 to 241,198 Newton iterations, 146 CPU-minutes in all.
+The p gates stand 7.4 mV above VBP at the release, which is the gate_reset miss at fs_cold below.
 
 Failures and their causes
 -------------------------
@@ -403,26 +441,18 @@ Loop gain at ss_hot, sf_hot, fs_hot and ff_hot_rc_high
     1 MHz at 105 C, which leaves about 0.6 MHz at -40 C. This was not simulated.
 
 Woken channel at fs_cold
-    The channel testbench does not convert at fs_cold, and the cause lies in the co-simulation,
-    not in the circuit. Its five mixed-level levels (extracted core, see Commands and netlists)
-    released the VG reset at 13.75 us and the ring reset at 14.26 us, and from 30 us to the end of
-    the run at 55 us every phase of both rings stood at VDD (1.62 V) at every level. VALID never
-    reached half the supply (0.41 V at most), so the testbench stopped on codes captured while
-    VALID was low.
+    The channel testbench did not convert at fs_cold, and the cause lay in the testbench's
+    netlists, not in the circuit. Its five mixed-level levels released the VG reset at 13.75 us
+    and the ring reset at 14.26 us, and from 30 us to the end of the run every phase of both rings
+    stood at VDD. A zero-level run to 24 us with the bridge and buffer nodes saved showed every
+    logic 1 of the co-simulated sequencer (EN, PWREN, VALID, and VGRST in power-down) leaving its
+    bridge at 0.81 V, half the supply. The buf_1 on EN resolved it high, but the buf_2 on PWREN
+    resolved it low, so the rings were held in SLEEP. The bridges' analog nets had the names of
+    their digital nets in upper case (EN_D beside en_d), which ngspice reads as one node
+    (doc/design_notes_channel.rst, Co-simulated outputs at half the supply). They now have names of
+    their own, and the five levels convert at fs_cold with every row met (Results).
 
-    A zero-level run of the same netlists to 24 us with the bridge and buffer nodes saved shows
-    why. Every logic 1 that the co-simulated sequencer hands to ngspice (EN, PWREN, VALID, and
-    VGRST in power-down) comes out of its bridge at 0.81 V, half the supply (cosim_output_levels
-    in signoff/pending). The buf_1 on EN resolves it high, so the reference biases normally, but
-    the buf_2 on PWREN resolves it low. PWREN_B then stays at 1.62 V, the rings are held in SLEEP,
-    and the gated logic supply VDDG sits at 0.53 V. The buf_2 on VALID resolves low as well, and
-    VALID rises on the sequencer's count alone, so its level says nothing of the loop. At the
-    VG-reset release GPP and GPM sat 6.9 mV and 2.4 mV above VBP (0.764 V). An earlier version
-    of this page blamed the p-gate reset switches for the stopped rings. That was wrong for the
-    testbench, whose power-down lasts 1 us from a zero start, so the gate nodes never reach the
-    supply.
-
-    The reset switches did fail for a part that wakes from a long power-down. There VBP and the p
+    The p-gate reset switches failed for a part that wakes from a long power-down. There VBP and the p
     gates sit at VDD, and MSPP and MSPM (nfet_g5v0d10v5, gate on VGRST, source at VBP) have only
     VGRST less VBP of gate drive once VBP falls to its bias, 0.86 V at fs_cold, where MSPP
     carries about 15 nA even 0.8 V above VBP. A deck of the reference, the extracted frontend and
@@ -432,9 +462,7 @@ Woken channel at fs_cold
     W = 0.42 um, L = 0.5 um, gate on VGRST_B) in an n-well of its own on VBP, which keeps its
     drive while the gate node sits high. The gate_reset testbench (benches/gate_reset.sp) is
     that deck, and its row holds every gate node within 1 mV of its bias line 10 ns before the
-    release. It runs in CI at the locked corners and here at every crossing (Results). The
-    channel testbench has not been run at fs_cold since, because its bridges would fail it in
-    the same way.
+    release. It runs in CI at the locked corners and here at every crossing (Results).
 
 Gate reset at fs_cold
     The gate_reset testbench reads 8.51 mV at fs_cold on the extracted core (6.08 mV on the
@@ -509,8 +537,9 @@ Not run
 -------
 
 Every testbench of the table ran at every crossing. The channel testbench was run at fs_cold
-only, for the failure described above, and at no other crossing. The wake, transfer and
-active-current figures of the channel testbench therefore have no figure at the crossings.
+only, for the failure described above, and at no other crossing, so its wake and transfer figures
+have no figure at the other seven. Its fs_cold run is mixed-level only, so the active current (a
+full-transistor figure) has no figure at any crossing.
 
 Commands and netlists
 ---------------------
@@ -527,12 +556,13 @@ Commands and netlists
    signoff sim benches/crossed.toml pfd --corner CROSSINGS --schematic --samples 0 -j 2 --out build/crossed/pfd
 
 The channel testbench's fs_cold run is not part of ``make crossed``. It ran the five
-mixed-level levels, 4.7 to 5.5 CPU-minutes each, on commit b5c5712 with README.md and doc/
-modified (text only), the front-end core extracted:
+mixed-level levels, 28.6 to 30.2 CPU-minutes each, on commit 46a7a76 with doc/ modified (text
+only), the front-end core extracted, with four level slots (``WINTONE_SLOTS=4``, three levels
+at a time):
 
 .. code-block:: sh
 
-   WINTONE_LEVELS=all WINTONE_MIXED_ONLY=1 signoff sim benches/crossed.toml channel \
+   WINTONE_SLOTS=4 WINTONE_LEVELS=all WINTONE_MIXED_ONLY=1 signoff sim benches/crossed.toml channel \
      --corner fs_cold --samples 0 --out build/crossed/channel_fs_cold
 
 The model testbench starts two ngspice runs of its own, so it runs one crossing at a time, and

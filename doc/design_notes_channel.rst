@@ -176,8 +176,8 @@ the header (the detectors, DAC logic and clock buffers on VDDG), 6.40 uA from VD
 1.31 uA from VREFP and 0.054 uA of the transistor sequencer: 7.77 uA against 16 (``signoff sim
 signoff/wintone.toml channel --corner tt``). The first landing's 17.39 uA came from an earlier run
 from PD release; how much of the difference beyond the level shifters' 1 uA came from sequencer
-outputs at half the supply (next notes) was not separated. The mixed-level domain currents carry
-that fault (signoff/pending).
+outputs at half the supply (next notes) was not separated. The mixed-level domain currents in this
+note carry that fault.
 
 Phase of a slowed ring after a full-scale step
 ----------------------------------------------
@@ -210,21 +210,31 @@ so the full-transistor run stays at 0.25 and over its budget (signoff/pending).
 Co-simulated outputs at half the supply
 ---------------------------------------
 
-d_cosim's Icarus interface in the installed ngspice 45 hands some logic 1 levels to ngspice as
-unknown, and the dac_bridge drives an unknown at its default level, half the supply. Short decks
-run by hand (a 4-bit output port of a stepped register, its states printed with ``eprint``) read
-every 1 of a 4-bit port as unknown and every 0 as 0, while a 2-bit port beside it passed its 1s;
-the sequencer image read some 0s as unknown after its start from unknown. A rule for which ports
-and values go wrong was not found. In the channel's runs it is seen on the sequencer's outputs: at
-the cycle before the VG reset opens, the mixed-level zero level at tt held EN_D, VGRST_D, RINGRST_D
-and PWREN_D at 0.9 V, into the kit buffers that drive EN, VGRST, RINGRST and PWREN, while the DAC
-logic's outputs stood at 1.8 V (``wrnodev`` of that run). At tt the buffers still resolve 0.9 V to
-1.8 V, but a buffer held at its threshold draws its crowbar current, which is the first cause found
-for the 48 to 129 uA of the mixed-level logic domain at ff_hot (signoff/pending,
-mixed_logic_current). Mapping an unknown to the high level instead was tried and rejected: the
-sequencer's outputs then stood high through power-down. The bridges are left as they were, the
-defect is listed in signoff/pending (cosim_output_levels), and the full-transistor run no longer
-co-simulates anything (next note).
+The co-simulated sequencer's outputs reached ngspice at half the supply. At the cycle before the
+VG reset opens, the mixed-level zero level at tt held the nets ahead of the kit buffers that
+drive EN, VGRST, RINGRST and PWREN at 0.9 V, while the DAC logic's outputs stood at 1.8 V. At tt
+the buffers still resolved 0.9 V to 1.8 V but drew their crowbar current there, which was the
+48 to 129 uA of the mixed-level logic domain at ff_hot. At fs_cold the buf_2 on PWREN resolved it
+low and the rings stayed in SLEEP (doc/corners.rst).
+
+The cause was a name, not the interface. ngspice folds node names to lower case, and the bridge
+lists named the digital net of each sequencer output ``en_d`` and the analog net after its bridge
+``EN_D``, so the two sides of every sequencer bridge were one node. The dac_bridge then saw an
+unknown and drove its default level, half the supply. The DAC logic's nets (``up0_d`` against
+``UP0``) never met this. A short deck of a 4-bit counter in Icarus reproduced it: its 1s came
+out at half the supply with analog nets named as the digital ones in upper case, and at 1.8 V once
+the names differed. With gdb on the same deck the Icarus interface handed every 1 to d_cosim as a
+strong 1. The analog nets are now EN_A, BOOST_A, VGRST_A, RINGRST_A, PWREN_A and VALID_A in
+spice/logic_cosim.spice and spice/sequencer_cosim.spice, and a short deck of the logic_cosim
+subckt alone at tt (clock and PD only, 20 us) gives 1.8 V on each of them where the old names gave
+0.9 V. tests/test_cosim_nodes.py reads every co-simulation netlist and fails on a digital net
+that shares a name with an analog one, and its planted case (tests/faults/cosim_node_names.patch)
+names one net back.
+
+An earlier version of this note blamed d_cosim's Icarus interface, and mapping an unknown to the
+high level was tried and rejected at that time. The short decks of that search, which read a 4-bit
+port wrong beside a 2-bit port that passed, were not kept, so it was not checked whether their
+names met in the same way.
 
 Full-transistor run from PD release
 -----------------------------------
@@ -232,8 +242,8 @@ Full-transistor run from PD release
 The full-transistor active-current run from PD release never finished in CI (the channel bench hit
 its 110-minute time-out). Run again by hand at tt, with every node saved, it took 25 CPU-minutes
 for the first 1.8 us, most of it after PD release, where the sequencer's co-simulated outputs sat
-at half the supply (previous note) and held kit buffers, the header's gate and the unpowered VDDG
-logic between their levels. A start from the operating point with the sequencer preloaded failed
+at half the supply (previous note, since mended) and held kit buffers, the header's gate and the
+unpowered VDDG logic between their levels. A start from the operating point with the sequencer preloaded failed
 too: ngspice's operating point gave up after gmin and source stepping, and d_cosim gives its
 outputs as zero at time zero. The run now starts from the woken channel's state instead: a
 mixed-level run from PD release to a tenth of a cycle after the falling edge of cycle 23 (about

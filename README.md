@@ -76,9 +76,9 @@ The crossings of the specification's ranges outside the locked corners are in do
 where every block's shortest bench has run at every crossing. There the reference start-up misses
 at fs_cold and fs_hot (10.09 and 10.30 us), the gate_reset bench misses at fs_cold (8.51 mV), the
 loop gain falls below 0.6 at the four hot crossings, because the bias holds the ring current and
-not the ring frequency, one detector captures on a slow first ring edge at sf_cold, and the channel
-bench does not convert at fs_cold, where the co-simulation hands the sequencer's outputs at half
-the supply. Each stays listed in signoff/pending.
+not the ring frequency, and one detector captures on a slow first ring edge at sf_cold. Each stays
+listed in signoff/pending. The channel bench converts at fs_cold with every row that it judges
+met (five mixed-level levels, linearity 0.195% FS).
 
 Every open row, with its reason, is in signoff/pending, which `make check` prints.
 
