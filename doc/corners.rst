@@ -450,20 +450,24 @@ Gate reset at fs_cold
 
 Detectors at sf_cold
     The pfd testbench gives 15 wrong states of 112 at sf_cold, all from detector 6, whose output
-    shows the ideal state less one from the sample at 2.25 us to the end of the run. Its DN flop
-    was set on the first falling edge of PHM6 after the ring release, with no rising edge. That
-    edge takes 26 ns from 90 % to 10 % of the supply (PHP6 20.6 ns), against 2.0 to 2.4 ns for
-    every later one. The first fall of PH on stages 0, 2, 4 and 6 is slow at sf_cold (20 to 27 ns):
-    in reset B sits at the reset ring supply, which the fast pMOS makes low, so the falling B kicks
-    G only to 1.01 V, 0.61 V below VDD, and the level shifter's pMOS pulls X up at about 0.3 V in
-    100 ns. A 26 ns clock edge is far beyond the transition that the standard cells are
-    characterized for. The same deck cut at 3 us and run at trtol 0.1 with a 0.2 ns step limit
-    kept the DN flop of detector 6 low through that edge, and DN never rose, so the wrong capture
-    belongs to the integration at the testbench's setting (gear, trtol 0.25, 50 ns step limit),
-    which the whole-channel runs share. The slow edge itself is the circuit's, and a
-    flop clocked by it has no margin to show. A larger kick on the first edge (the reset state of
-    B at the running ring supply, or a larger coupling capacitor) is the change in view. It was
-    not simulated, and the row stays open in signoff/pending.
+    shows the ideal state less one from the sample at 2.25 us to the end of the run. Its DN flop was
+    set on the first falling edge of PHM6 after the ring release, with no rising edge. That edge
+    takes 25 ns from 90 % to 10 % of the supply (PHP6 20 ns), against at most 2.5 ns for every later
+    one (build/runs/edge_base_sf_cold), and the first fall of PH on stages 0, 2, 4 and 6 is as slow.
+    In reset every G is held at VDD while B of those stages sits at the reset ring supply, 0.70 V
+    against 0.86 V running. After the release B follows the ring supply up and lifts the floating G
+    with it, so the first fall of B brings G down only to 1.00 V, 0.62 V below VDD, and the level
+    shifter's pMOS pulls X up at about 0.3 V in 100 ns. A 25 ns clock edge is far beyond the
+    transition that the standard cells are characterized for. The same deck cut at 3 us and run at
+    trtol 0.1 with a 0.2 ns step limit kept the DN flop of detector 6 low through that edge, so the
+    wrong capture also depends on the integration at the testbench's setting (gear, trtol 0.25, 50
+    ns step limit), which the whole-channel runs share. Three changes to the ring were simulated and
+    none was kept (doc/design_notes_ring.rst, first edge after the release). A reset ring supply
+    raised to the running one gave first falls of 1.5 to 2.3 ns and no wrong state, but it moved the
+    model bench's loop gain from 0.668 to 0.571 at tt (extracted core), because that bench measures
+    the Gm into the held rings. A keeper on X left the first fall at 24 to 28 ns and still gave no
+    wrong state, and a restore branch gated by A brought the first falls to 1.8 to 4.9 ns but slowed
+    every fall at ff_hot to 21 to 62 ns. The row stays open in signoff/pending.
 
 Ring frequency at ff_cold
     On the netlists before the Gm change the rings ran at 1.05 MHz at ff_cold in the model, noise

@@ -218,6 +218,102 @@ about 0.85 of f0/I0 in a drain-driven ring (the ring supply rises with the curre
 load capacitor would bring the loop gain up but push ff_hot above 1 MHz, so both need a bias
 that follows the ring supply (for example a replica ring stage in the reference).
 
+First edge after the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fall of PH on stages 0, 2, 4 and 6 after the release is slower than the later edges
+wherever the reset ring supply lies below the running one. In reset the hold devices keep every G
+at VDD while B of these stages sits at the reset ring supply. When RST falls, G is left floating
+and the ring supply rises to its running value within about 100 ns. B follows the supply and
+lifts G above VDD through the coupling capacitor, so the first fall of B brings G down only to
+VDD less about 0.88 times the reset ring supply. Before every later fall the restore path has set
+G to VDD with B at the running supply. At sf_cold G rises to 1.77 V before the first fall of B0
+and comes down to 1.00 V, against 0.85 V on the later falls, and X then rises at about 0.3 V in
+100 ns.
+
+The figures below are for ring P (1.05 uA) and ring M (0.90 uA) of the pfd testbench, from its
+deck cut at 3 us with a 0.5 ns step limit and the ring nodes saved (schematic,
+build/runs/edge_base_CORNER). The first fall is the slowest 90 % to 10 % fall of PH on stages 0,
+2, 4 and 6 right after the release, and the later fall is the slowest of the other falls within
+3 us.
+
+.. list-table:: First PH fall after the release, rings P and M
+   :header-rows: 1
+
+   * - figure
+     - sf_cold
+     - ss_cold
+     - tt
+     - ff_hot
+   * - ring supply in reset (V)
+     - 0.70, 0.69
+     - 0.78, 0.77
+     - 0.71, 0.70
+     - 0.65, 0.63
+   * - ring supply running (V)
+     - 0.86, 0.85
+     - 0.85, 0.83
+     - 0.75, 0.73
+     - 0.65, 0.63
+   * - first fall (ns)
+     - 20.5, 24.7
+     - 2.60, 2.92
+     - 1.10, 1.18
+     - 1.08, 1.14
+   * - later fall (ns)
+     - 2.09, 2.51
+     - 1.30, 1.47
+     - 0.97, 1.06
+     - 1.02, 1.09
+
+The pfd testbench gives 15 wrong states of 112 at sf_cold, all from detector 6 (``signoff sim
+benches/crossed.toml pfd --corner sf_cold --schematic --samples 0 --out
+build/runs/base_sf_cold``). Three changes were simulated as edits of the ring netlist in copies of
+that testbench's deck, the first also in the model bench's decks, and each is described under
+design failures. None was kept, so the schematic is unchanged and the first edge stays open at
+sf_cold.
+
+.. list-table:: Changes for the first fall at sf_cold (schematic, build/runs)
+   :header-rows: 1
+
+   * - change
+     - first fall (ns)
+     - later fall (ns)
+     - pfd wrong states
+     - failed on
+   * - none
+     - 20.3 to 24.7
+     - 2.09, 2.51
+     - 15 of 112
+     -
+   * - reset ring supply raised
+     - 1.54 to 2.28
+     - 1.87, 2.19
+     - 0 of 111
+     - loop gain 0.571 at tt and 0.176 at ff_hot (model bench, extracted core)
+   * - keeper on X
+     - 23.8 to 28.3
+     - 2.96, 3.50
+     - 0 of 112
+     - every fall slower
+   * - restore gated by A
+     - 1.84 to 4.85
+     - 1.68, 1.95
+     - 9 of 112
+     - every fall at ff_hot takes 21 to 62 ns
+
+The wrong states follow the integration as much as the edge. With the keeper the first falls were
+slower than before and no state was wrong, and with the restore gated by A detector 4 went wrong
+from 5.5 us on, away from any first edge.
+
+A fix has to leave the reset ring supply and the dummy load as they are at the locked corners,
+because the model bench measures the Gm into the held rings. It also cannot rely on a signal that
+swings only to the ring supply to turn off a restore to VDD, because at ff_hot such a signal
+leaves 1.34 V on the gate. Two ways were not simulated: an output path that makes PH fast from a
+slow X on stages 0, 2, 4 and 6 (two more inverters after X), and releasing the hold of G on those
+stages some tens of nanoseconds after RST, which the first fall at ff_hot, about 50 ns after the
+release, bounds.
+
 Supply move
 ~~~~~~~~~~~
 
@@ -345,3 +441,42 @@ Ratioed level shifter
     against 242 with the coupled level shifter (two rings at tt, trtol 1), and both rings' level
     shifters drew 1.36 uA from VDD at tt against 0.40 uA (runs/ring_ls, landed_t1_12 and _22,
     coupled_t1_12 and _22).
+
+Reset ring supply raised for the first edge
+    The source of the stage 0 nMOS went to VSS through 150 kOhm (res_high_po_0p35, L = 150 um,
+    the reference's unit), shorted by an nfet_01v8 (W = 1 um, L = 0.15 um) that HOLD_B turns on
+    while the ring runs. The dummy load then held the ring supply in reset at 0.89 V and 0.86 V
+    at sf_cold, at or above the running supply, and the first falls took 1.54 to 2.28 ns
+    (build/runs/edge_deg150k_sf_cold). 100 kOhm gave 3.0 to 4.3 ns and 200 kOhm 0.94 to 1.36 ns.
+    The pfd testbench gave 0 wrong states of 111 (build/runs/pfd_deg150k_sf_cold), and the
+    running ring moved by 0.3 % (0.678 against 0.680 MHz at tt). The model bench measures the Gm
+    into the held rings, though, and there the change lowered the loop gain from 0.668 to 0.571
+    at tt, from 0.624 to 0.607 at ss_cold and from 0.676 to 0.176 at ff_hot, where gm fell from
+    9.73 to 2.61 uS, and it moved the block slope error from -0.58 % to -3.17 % at tt and from
+    -0.55 % to +2.45 % at ff_hot (build/runs/model_CORNER_base and model_CORNER_deg150k,
+    extracted core). The reset ring supply at tt rose from 0.70 V to 0.86 V. An ideal 0.15 V
+    source and a switch in place of the resistor, which move the reset supply as much and keep
+    the dummy load's impedance low, still gave a loop gain of 0.621 at tt
+    (build/runs/model_tt_vshift), so both the voltage and the impedance of the dummy load count.
+
+Keeper on X
+    A pfet_01v8 (W = 0.42 um, L = 2 um) from VDD to X, gated by PH, was to make the output
+    regenerative. It turns on only once PH has fallen by about 0.7 V, and its gate loads PH, so at
+    sf_cold the first falls took 23.8 to 28.3 ns and the later falls up to 3.5 ns
+    (build/runs/edge_keep_sf_cold). The pfd testbench still gave 0 wrong states of 112
+    (build/runs/pfd_keep_sf_cold).
+
+Restore gated by A
+    Each stage got a second restore branch beside the pMOS gated by the previous G, from the
+    restore node to G: a pfet_01v8 (W = 0.42 um, L = 16 um) with its gate on VSS as a current
+    limit, in series with a pfet_01v8_hvt (W = 0.42 um, L = 0.15 um) gated by A. A is low while B
+    is high and rises one inverter delay before B falls, so the branch holds G at VDD while the
+    ring supply rises and weakens before the kick. At sf_cold stages 2, 4 and 6 then fell in 1.84
+    to 2.28 ns, and stage 0 in 4.2 and 4.9 ns, because B0 falls at 0.82 V, before the ring supply
+    has reached its running value (build/runs/edge_rl_hvt_sf_cold). A swings only to the ring
+    supply, and at ff_hot the hvt pMOS still sees 1.34 V while A is high, so the branch works
+    against every kick. G came down only to 1.74 V there and every fall took 21 to 62 ns
+    (build/runs/edge_rl_hvt_ff_hot). The pfd testbench gave 9 wrong states of 112 at sf_cold and
+    69 of 111 at ff_hot (build/runs/pfd_rl_hvt_CORNER). The branch's gate on A without the
+    limiter (pfet_01v8, W = 0.42 um, L = 4 um and 8 um) put 1.7 and 3.4 um2 of gate on A and
+    slowed every fall, to 2.7 and 7.0 ns on ring P at sf_cold.
