@@ -127,9 +127,10 @@ inside that time-out.
 Clean-clone CI
 --------------
 
-``bash .ci/run`` in a clean clone of 0044f71, with an empty HOME, on 8 cores: SIGNOFF PASS for
-frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 84.8 minutes of wall time
-(22:01:39 to 23:26:26). The whole CI's CPU time was not measured. The channel bench's runs in it:
+``bash .ci/run`` in a clean clone of 3415477, with an empty HOME, on 8 cores: SIGNOFF PASS for
+frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 80.6 minutes of wall time
+(07:14:48 to 08:35:24) and 499 CPU-minutes (``time``). A helper's reference runs, at nice 19, used
+part of one or two cores beside it. The channel bench's runs in it:
 
 .. list-table::
    :header-rows: 1
@@ -140,38 +141,37 @@ frontend and SIGNOFF OPEN for wintone (every failure on signoff/pending), 84.8 m
      - CPU (minutes)
      - memory (GB)
    * - tt, mixed-level, -90 / 0 / +90 mV
-     - 248,784 / 241,284 / 252,134
-     - 41,493 / 40,645 / 41,984
-     - 43.4 / 40.8 / 42.8
+     - 248,477 / 242,491 / 252,448
+     - 41,400 / 40,722 / 41,932
+     - 32.2 / 31.8 / 34.7
      - 0.79 / 0.80 / 0.79
    * - tt, mixed-level woken state
-     - 17,114
-     - 3,533
-     - 2.5
+     - 17,033
+     - 3,504
+     - 3.0
      - 0.76
    * - tt, full-transistor from the woken state
-     - 139,403
-     - 24,888
-     - 56.8
+     - 139,087
+     - 24,861
+     - 47.1
      - 1.71
    * - ss_cold, mixed-level, -90 / 0 mV
-     - 210,279 / 198,853
-     - 34,136 / 32,957
-     - 35.9 / 34.1
+     - 210,261 / 198,977
+     - 34,077 / 32,957
+     - 28.8 / 26.9
      - 0.79 / 0.79
    * - ff_hot, mixed-level, 0 / +90 mV
-     - 290,589 / 294,266
-     - 47,527 / 48,031
-     - 49.5 / 48.9
+     - 287,646 / 291,019
+     - 47,657 / 47,883
+     - 35.4 / 36.9
      - 0.81 / 0.80
 
-The counts are within 1.5 % of those of 9336a3c's CI, whose netlists had neither the reference's
-change for the crossings nor the pMOS halves of the p-gate reset switches, but each run took 2.3
-to 2.9 times its CPU time there (15.2 / 14.5 / 15.3 CPU-minutes at tt, 25.3 for the full run). The
-machine was slower or more loaded, so the cost lies in the machine and not in the netlists. The
-clean-clone CI of a6e4e1e, with the same counts, took 94.2 minutes and 637 CPU-minutes, with 41.8
-to 58.3 CPU-minutes a run. The 105-minute budget is held against that run. The channel bench's
-110-minute time-out left about 25 minutes in this one, whose last level ended within its 84.8 minutes.
+The channel bench took 149, 56 and 72 CPU-minutes at tt, ss_cold and ff_hot. The counts are within
+1 % of those of 0044f71's CI (84.8 minutes), whose bridges gave the sequencer's outputs at half the
+supply, except ff_hot's, which are 1.0 to 1.1 % lower. Each level and the full run took 0.72 to
+0.83 of its CPU time there, and the woken state 3.0 CPU-minutes against 2.5. The clean-clone CI of a6e4e1e, with the same counts, took 94.2 minutes and 637
+CPU-minutes, with 41.8 to 58.3 CPU-minutes a run, and the 105-minute budget is held against that
+run. The channel bench's 110-minute time-out left about 30 minutes in this one.
 
 Levels in CI
 ------------

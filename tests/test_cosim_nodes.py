@@ -72,8 +72,8 @@ def node_names(text):
 
 
 def shared_names(path):
-    return {name: sorted(sides["digital"] & sides["analog"]) for name, sides in node_names(path.read_text()).items()
-            if sides["digital"] & sides["analog"]}
+    shared = {name: sorted(sides["digital"] & sides["analog"]) for name, sides in node_names(path.read_text()).items()}
+    return {name: nodes for name, nodes in shared.items() if nodes}
 
 
 @pytest.mark.parametrize("path", COSIM_NETLISTS, ids=lambda path: path.name)
@@ -89,7 +89,8 @@ def test_a_shared_name_is_found(tmp_path):
     copy = tmp_path / "spice"
     copy.mkdir()
     shutil.copy(ROOT / "spice" / "logic_cosim.spice", copy)
-    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(NAME_FAULT)], check=True)
+    # git apply, because the clone already needs git and patch is not installed everywhere
+    subprocess.run(["git", "apply", str(NAME_FAULT)], cwd=tmp_path, check=True)
     found = shared_names(copy / "logic_cosim.spice")
     assert found == {"logic_cosim": ["en_d"]}
 

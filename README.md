@@ -30,7 +30,7 @@ switch and sequencer are simulated from their schematics with estimated wire loa
 whole-channel rows come from the channel bench: its levels run on the mixed-level netlist (every
 analog block as kit transistors, the sequencer, detector and DAC logic as gate-level Verilog in
 Icarus), and the active current from its full-transistor run at tt. Unless the source column says
-otherwise, the figures come from the clean-clone CI of 0044f71, whose sources this revision keeps (`bash .ci/run`, whose
+otherwise, the figures come from the clean-clone CI of 3415477, whose netlists and benches this revision keeps (`bash .ci/run`, whose
 `signoff run` makes the same runs as `signoff sim signoff/wintone.toml BENCH --corner CORNER`). The loop model is not built, so no figure comes from
 it.
 
@@ -60,7 +60,7 @@ it.
 | drawn core: DRC errors, LVS | 0, match | | 0, match | | `signoff run signoff/frontend.toml` |
 | SNDR in 10 kHz (dB) | 62 | | not built | | loop model not built |
 
-The channel converts at every corner with no PFD slip. In the clean-clone CI of 0044f71 the
+The channel converts at every corner with no PFD slip. In the clean-clone CI of 3415477 the
 channel bench gave -3.672, -0.063 and +3.500 codes at -90, 0 and +90 mV at tt, -3.672 and -0.063
 codes at -90 and 0 mV at ss_cold, and -0.125 and +3.484 codes at 0 and +90 mV at ff_hot
 (`signoff sim signoff/wintone.toml channel --corner CORNER`). `make typical` (`WINTONE_LEVELS=all
@@ -87,7 +87,7 @@ Every open row, with its reason, is in signoff/pending, which `make check` print
 | command | what it does |
 |---|---|
 | `make` | builds the netlists, the sequencer and the co-simulated logic, runs the channel testbench's five mixed-level levels at typical and prints their codes and figures (about an hour on five cores of a loaded machine, 53 to 55 CPU-minutes a level) |
-| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 31 to 94 minutes on 8 cores, 85 minutes for 0044f71, doc/runtime.rst) |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending (a clean clone's `bash .ci/run` took 31 to 94 minutes on 8 cores, 81 minutes for 3415477, doc/runtime.rst) |
 
 `make layout` redraws the front-end core (part of `make build`), `make crossed` runs each block's
 shortest bench at the crossings of doc/corners.rst, `make corners` runs the five mixed-level levels
